@@ -1,0 +1,1 @@
+"""Imzed: tri-state and data arc characterisation."""

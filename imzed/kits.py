@@ -1,0 +1,119 @@
+"""Kit and corner table."""
+
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+class KitError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    liberty: str
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    library: str
+    netlist_kind: str
+    liberty_dir: str
+    liberty_pattern: str
+    spice: str
+    mag_dir: str | None
+    power: dict
+    corners: dict = field(default_factory=dict)
+    env: dict = field(default_factory=dict)
+
+    def corner(self, name: str) -> Corner:
+        if name not in self.corners:
+            raise KitError(f"kit {self.name} has no corner {name!r} (known: {', '.join(self.corners)})")
+        return self.corners[name]
+
+    def liberty_path(self, corner: str) -> Path:
+        return pdk_root() / self.liberty_dir / self.liberty_pattern.format(self.corner(corner).liberty)
+
+    def spice_path(self) -> Path:
+        return pdk_root() / self.spice
+
+    def full_name(self, cell: str) -> str:
+        return cell if cell.startswith(self.prefix) else self.prefix + cell
+
+    @property
+    def prefix(self) -> str:
+        return "sg13g2_" if self.library == "sg13g2_stdcell" else self.library + "__"
+
+    def model_lines(self, corner: str) -> list[str]:
+        process = self.corner(corner).process
+        root = pdk_root()
+        if self.name.startswith("sky130"):
+            return [f'.lib "{root}/sky130A/libs.tech/combined/sky130.lib.spice" {process}']
+        if self.name == "ihp-sg13g2":
+            return [f'.lib "{root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib" mos_{process}']
+        raise KitError(f"no models for kit {self.name}")
+
+    def spiceinit_lines(self) -> list[str]:
+        if self.name.startswith("sky130"):
+            return ["set ngbehavior=hsa", "set ng_nomodcheck"]
+        if self.name == "ihp-sg13g2":
+            text = (pdk_root() / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text()
+            return text.splitlines()
+        raise KitError(f"no .spiceinit for kit {self.name}")
+
+    def supply_levels(self, corner: str) -> dict[str, float]:
+        vdd = self.corner(corner).vdd
+        return {pin: (vdd if level == "vdd" else 0.0) for pin, level in self.power.items()}
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    return Path(root)
+
+
+KITS = {
+    "sky130hd": Kit(
+        name="sky130hd",
+        library="sky130_fd_sc_hd",
+        netlist_kind="extracted",
+        liberty_dir="sky130A/libs.ref/sky130_fd_sc_hd/lib",
+        liberty_pattern="sky130_fd_sc_hd__{}.lib",
+        spice="sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+        mag_dir="sky130A/libs.ref/sky130_fd_sc_hd/mag",
+        power={"VPWR": "vdd", "VPB": "vdd", "VGND": "gnd", "VNB": "gnd"},
+        corners={
+            "ff": Corner("ff", "ff", 1.95, -40, "ff_n40C_1v95"),
+            "tt": Corner("tt", "tt", 1.80, 25, "tt_025C_1v80"),
+            "ss": Corner("ss", "ss", 1.60, 100, "ss_100C_1v60"),
+        },
+    ),
+    "ihp-sg13g2": Kit(
+        name="ihp-sg13g2",
+        library="sg13g2_stdcell",
+        netlist_kind="plain",
+        liberty_dir="ihp-sg13g2/libs.ref/sg13g2_stdcell/lib",
+        liberty_pattern="sg13g2_stdcell_{}.lib",
+        spice="ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+        mag_dir=None,
+        power={"VDD": "vdd", "VSS": "gnd"},
+        corners={
+            "fast": Corner("fast", "ff", 1.32, -40, "fast_1p32V_m40C"),
+            "typ": Corner("typ", "tt", 1.20, 25, "typ_1p20V_25C"),
+            "slow": Corner("slow", "ss", 1.08, 125, "slow_1p08V_125C"),
+        },
+        env={"PDK": "ihp-sg13g2"},
+    ),
+}
+
+
+def get_kit(name: str) -> Kit:
+    if name not in KITS:
+        raise KitError(f"unknown kit {name!r} (known: {', '.join(KITS)})")
+    return KITS[name]
