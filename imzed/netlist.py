@@ -1,0 +1,231 @@
+"""Cell netlist preparation."""
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from imzed.kits import Kit, KitError, get_kit, pdk_root
+
+SCRIPT = Path(__file__).resolve().parents[1] / "extract" / "extract.tcl"
+MAGIC = "magic"
+MAGIC_TIMEOUT = 120
+
+
+class NetlistError(Exception):
+    pass
+
+
+def prepare(kit_name: str, cell: str, out_dir: str | Path = "build/extracted") -> Path:
+    kit = get_kit(kit_name)
+    name = kit.full_name(cell)
+    out_dir = Path(out_dir).resolve()
+    target = out_dir / f"{name}.spice"
+
+    # Remove the previous result so a failed run leaves nothing behind
+    target.unlink(missing_ok=True)
+
+    ports, _ = kit_subckt(kit_name, name)
+    if kit.netlist_kind == "plain":
+        text = copy_subckt(kit, name)
+    elif kit.netlist_kind == "extracted":
+        text = extract(kit, name, ports, out_dir / "work" / name)
+    else:
+        raise NetlistError(f"kit {kit.name} has unknown netlist kind {kit.netlist_kind!r}")
+
+    out_dir.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+    return target
+
+
+def kit_subckt(kit_name: str, cell: str) -> tuple[list[str], list[str]]:
+    kit = get_kit(kit_name)
+    return read_subckt(kit_spice(kit), kit.full_name(cell))
+
+
+def read_subckt(path: Path, name: str) -> tuple[list[str], list[str]]:
+    block = find_block(Path(path).read_text().splitlines(), name, str(path))
+    header, *body, _ = join_continuations(block)
+    body = [line for line in body if line.strip() and not line.lstrip().startswith("*")]
+    return subckt_ports(header), body
+
+
+def kit_spice(kit: Kit) -> Path:
+    path = kit.spice_path()
+    if not path.is_file():
+        raise NetlistError(f"kit {kit.name} has no SPICE netlist at {path}")
+    return path
+
+
+def copy_subckt(kit: Kit, name: str) -> str:
+    path = kit_spice(kit)
+    block = find_block(path.read_text().splitlines(), name, str(path))
+    header = f"* {name}: copied from the kit SPICE netlist {path.name}"
+    return "\n".join([header, *block]) + "\n"
+
+
+def extract(kit: Kit, name: str, ports: list[str], work: Path) -> str:
+    if not kit.mag_dir:
+        raise NetlistError(f"kit {kit.name} has no layout folder to extract from")
+    mag_dir = pdk_root() / kit.mag_dir
+    if not (mag_dir / f"{name}.mag").is_file():
+        raise NetlistError(f"no layout {name}.mag in {mag_dir}")
+    if not SCRIPT.is_file():
+        raise NetlistError(f"extraction script {SCRIPT} is missing")
+
+    # Clear the scratch folder of an earlier run
+    work.mkdir(parents=True, exist_ok=True)
+    raw = work / f"{name}.magic.spice"
+    raw.unlink(missing_ok=True)
+    for stale in work.glob("*.ext"):
+        stale.unlink()
+
+    # Run Magic in the scratch folder, where it writes its .ext files
+    env = dict(os.environ, IMZED_CELL=name, IMZED_MAG_DIR=str(mag_dir), IMZED_OUT=str(raw))
+    command = [MAGIC, "-dnull", "-noconsole", "-rcfile", str(magic_rcfile(kit)), str(SCRIPT)]
+    try:
+        run = subprocess.run(command, cwd=work, env=env, stdin=subprocess.DEVNULL,
+                             capture_output=True, text=True, timeout=MAGIC_TIMEOUT)
+    except FileNotFoundError:
+        raise NetlistError(f"{MAGIC} is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise NetlistError(f"Magic took over {MAGIC_TIMEOUT} s on {name}") from None
+    (work / "magic.log").write_text(run.stdout + run.stderr)
+
+    # Check the run
+    if run.returncode != 0:
+        tail = "\n".join((run.stdout + run.stderr).strip().splitlines()[-5:])
+        raise NetlistError(f"Magic failed on {name} with exit {run.returncode}:\n{tail}")
+    if not raw.is_file():
+        raise NetlistError(f"Magic wrote no netlist for {name} (log in {work / 'magic.log'})")
+
+    return reorder_ports(raw.read_text(), name, ports)
+
+
+def magic_rcfile(kit: Kit) -> Path:
+    pdk = Path(kit.mag_dir).parts[0]
+    path = pdk_root() / pdk / "libs.tech" / "magic" / f"{pdk}.magicrc"
+    if not path.is_file():
+        raise NetlistError(f"no Magic startup file {path}")
+    return path
+
+
+def reorder_ports(text: str, name: str, ports: list[str]) -> str:
+    lines = text.splitlines()
+    blocks = all_blocks(lines, "Magic output")
+    top = [block for block in blocks if block_name(block) == name.lower()]
+    if len(top) != 1:
+        raise NetlistError(f"Magic output has {len(top)} subcircuits named {name}, expected 1")
+
+    # Check the extracted ports against the kit
+    block = top[0]
+    header_lines = 1
+    while header_lines < len(block) and block[header_lines].startswith("+"):
+        header_lines += 1
+    header = join_continuations(block[:header_lines])[0]
+    found = subckt_ports(header)
+    if sorted(found) != sorted(ports):
+        missing = sorted(set(ports) - set(found))
+        extra = sorted(set(found) - set(ports))
+        raise NetlistError(
+            f"{name}: extracted ports {found} differ from the kit's {ports} "
+            f"(missing {missing}, extra {extra})"
+        )
+
+    # Write the kit's port order and drop lines outside the subcircuits
+    block[:header_lines] = [" ".join([".subckt", header.split()[1], *ports])]
+    out = [f"* {name}: Magic extraction of the kit layout, capacitance only"]
+    for other in blocks:
+        out.extend(other)
+    return "\n".join(out) + "\n"
+
+
+def find_block(lines: list[str], name: str, source: str) -> list[str]:
+    found = [block for block in all_blocks(lines, source) if block_name(block) == name.lower()]
+    if not found:
+        raise NetlistError(f"{source} has no subcircuit {name}")
+    if len(found) > 1:
+        raise NetlistError(f"{source} defines subcircuit {name} {len(found)} times")
+    return found[0]
+
+
+def all_blocks(lines: list[str], source: str) -> list[list[str]]:
+    blocks = []
+    current = None
+    for number, line in enumerate(lines, 1):
+        keyword = line.split()[0].lower() if line.split() else ""
+        if keyword == ".subckt":
+            if current is not None:
+                raise NetlistError(f"{source} line {number}: .subckt inside {block_name(current)}")
+            if len(line.split()) < 2:
+                raise NetlistError(f"{source} line {number}: .subckt without a name")
+            current = [line]
+        elif current is not None:
+            current.append(line)
+            if keyword == ".ends":
+                blocks.append(current)
+                current = None
+        elif keyword == ".ends":
+            raise NetlistError(f"{source} line {number}: .ends without .subckt")
+    if current is not None:
+        raise NetlistError(f"{source}: subcircuit {block_name(current)} has no .ends")
+    return blocks
+
+
+def block_name(block: list[str]) -> str:
+    return block[0].split()[1].lower()
+
+
+def join_continuations(lines: list[str]) -> list[str]:
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] = f"{joined[-1]} {line[1:].strip()}"
+        else:
+            joined.append(line.rstrip())
+    return joined
+
+
+def subckt_ports(header: str) -> list[str]:
+    ports = []
+    for token in header.split()[2:]:
+        if "=" in token or token.lower() == "params:":
+            break
+        ports.append(token)
+    return ports
+
+
+def count_elements(path: Path) -> tuple[int, int]:
+    devices = capacitors = 0
+    for line in join_continuations(Path(path).read_text().splitlines()):
+        letter = line[:1].upper()
+        devices += letter in ("X", "M")
+        capacitors += letter == "C"
+    return devices, capacitors
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m imzed.netlist",
+                                     description="Prepare cell netlists for characterisation")
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--out-dir", default="build/extracted")
+    parser.add_argument("cells", nargs="+")
+    args = parser.parse_args(argv)
+
+    # Prepare each cell and report what was written
+    failed = 0
+    for cell in args.cells:
+        try:
+            path = prepare(args.kit, cell, args.out_dir)
+        except (NetlistError, KitError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            failed += 1
+            continue
+        devices, capacitors = count_elements(path)
+        print(f"wrote {path} ({devices} devices, {capacitors} capacitors)")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,168 @@
+"""Worker pool, run folders and result cache."""
+
+import hashlib
+import json
+import os
+import queue
+import re
+import subprocess
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from imzed.measure import RunError, parse_output
+
+INCLUDE = re.compile(r"""^\s*\.(?:include|inc|lib)\s+["']?([^"'\s]+)["']?""", re.IGNORECASE)
+OSDI = re.compile(r"""^\s*osdi\s+["']?([^"'\s]+)["']?""", re.IGNORECASE)
+
+
+@dataclass
+class Deck:
+    name: str
+    text: str
+    spiceinit: list[str]
+    env: dict
+
+
+def expand(path: str, env: dict) -> str:
+    merged = {**os.environ, **env}
+    return re.sub(r"\$\{?(\w+)\}?", lambda match: merged.get(match.group(1), match.group(0)), path)
+
+
+def file_digest(path: Path, env: dict, seen: dict) -> str:
+    path = path.resolve()
+    if path in seen:
+        return seen[path]
+    if not path.is_file():
+        raise RunError(f"included file not found: {path}")
+    seen[path] = "cycle"
+    text = path.read_bytes().decode("latin-1")
+    seen[path] = hashlib.sha256(keyed_text(text, path.parent, env, seen).encode()).hexdigest()
+    return seen[path]
+
+
+def keyed_text(text: str, base: Path, env: dict, seen: dict) -> str:
+    lines = []
+    for line in text.splitlines():
+        match = INCLUDE.match(line) or OSDI.match(line)
+        if match:
+            target = Path(expand(match.group(1), env))
+            if not target.is_absolute():
+                target = base / target
+            line = f"{line} #{file_digest(target, env, seen)}"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+_VERSION = None
+
+
+def ngspice_version() -> str:
+    global _VERSION
+    if _VERSION is None:
+        try:
+            done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        except FileNotFoundError:
+            raise RunError("ngspice is not installed")
+        lines = [line for line in done.stdout.splitlines() if "ngspice-" in line]
+        if done.returncode != 0 or not lines:
+            raise RunError("cannot read the ngspice version")
+        _VERSION = lines[0].strip()
+    return _VERSION
+
+
+def deck_key(deck: Deck) -> str:
+    seen = {}
+    body = keyed_text(deck.text, Path.cwd(), deck.env, seen)
+    init = keyed_text(spiceinit_text(deck), Path.cwd(), deck.env, seen)
+    payload = "\n".join([ngspice_version(), init, body])
+    return hashlib.sha256(payload.encode()).hexdigest()
+
+
+class Pool:
+    def __init__(self, root="build", jobs=None, cache=True, progress=print):
+        self.root = Path(root)
+        self.jobs = jobs or os.cpu_count() or 1
+        self.cache = cache
+        self.progress = progress
+        self.folders = queue.Queue()
+        for worker in range(self.jobs):
+            self.folders.put(self.root / "runs" / f"worker{worker}")
+        self.lock = threading.Lock()
+        self.done = 0
+        self.total = 0
+
+    def cached(self, key: str):
+        path = self.root / "cache" / f"{key}.json"
+        if self.cache and path.is_file():
+            return json.loads(path.read_text())
+        return None
+
+    def store(self, key: str, result: dict):
+        path = self.root / "cache" / f"{key}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        temporary = path.with_suffix(".tmp")
+        temporary.write_text(json.dumps(result))
+        temporary.replace(path)
+
+    def run_one(self, deck: Deck) -> dict:
+        key = deck_key(deck)
+        result = self.cached(key)
+        if result is None:
+            folder = self.folders.get()
+            try:
+                result = simulate(deck, folder)
+            finally:
+                self.folders.put(folder)
+            self.store(key, result)
+            how = "simulated"
+        else:
+            how = "from cache"
+        with self.lock:
+            self.done += 1
+            self.progress(f"[{self.done}/{self.total}] {deck.name}: {how}")
+        return result
+
+    def run(self, decks: list[Deck]) -> list:
+        self.total += len(decks)
+        with ThreadPoolExecutor(max_workers=self.jobs) as executor:
+            futures = [executor.submit(self.capture, deck) for deck in decks]
+            return [future.result() for future in futures]
+
+    def capture(self, deck: Deck):
+        try:
+            return self.run_one(deck)
+        except RunError as error:
+            with self.lock:
+                self.done += 1
+                self.progress(f"[{self.done}/{self.total}] {deck.name}: FAILED {error}")
+            return error
+
+
+def spiceinit_text(deck: Deck) -> str:
+    return "\n".join(deck.spiceinit + ["set num_threads=1"]) + "\n"
+
+
+def simulate(deck: Deck, folder: Path) -> dict:
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit_text(deck))
+    (folder / "deck.sp").write_text(deck.text)
+    env = {**os.environ, **deck.env, "OMP_NUM_THREADS": "1"}
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                              env=env, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise RunError("ngspice is not installed")
+    output = done.stdout + "\n" + done.stderr
+    (folder / "deck.log").write_text(output)
+    if done.returncode != 0:
+        tail = "; ".join(output.strip().splitlines()[-3:])
+        raise RunError(f"ngspice exited with {done.returncode}: {tail}")
+    segments = parse_output(done.stdout, done.stderr)
+    return {"segments": [segment.__dict__ for segment in segments]}
+
+
+def log(message: str):
+    print(message, file=sys.stderr, flush=True)
