@@ -14,7 +14,8 @@ from pathlib import Path
 
 from imzed.measure import RunError, parse_output
 
-INCLUDE = re.compile(r"""^\s*\.(?:include|inc|lib)\s+["']?([^"'\s]+)["']?""", re.IGNORECASE)
+INCLUDE = re.compile(r"""^\s*\.(?:include|inc)\s+["']?([^"'\s]+)["']?""", re.IGNORECASE)
+LIBRARY = re.compile(r"""^\s*\.lib\s+["']?([^"'\s]+)["']?\s+\w+""", re.IGNORECASE)
 OSDI = re.compile(r"""^\s*osdi\s+["']?([^"'\s]+)["']?""", re.IGNORECASE)
 
 
@@ -46,7 +47,7 @@ def file_digest(path: Path, env: dict, seen: dict) -> str:
 def keyed_text(text: str, base: Path, env: dict, seen: dict) -> str:
     lines = []
     for line in text.splitlines():
-        match = INCLUDE.match(line) or OSDI.match(line)
+        match = INCLUDE.match(line) or LIBRARY.match(line) or OSDI.match(line)
         if match:
             target = Path(expand(match.group(1), env))
             if not target.is_absolute():

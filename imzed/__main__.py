@@ -1,0 +1,36 @@
+"""Imzed command line."""
+
+import argparse
+import sys
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="imzed")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    characterise = commands.add_parser("characterise", help="measure cells and write Liberty")
+    characterise.add_argument("--kit", required=True)
+    characterise.add_argument("--corner", action="append", required=True)
+    characterise.add_argument("--cell", action="append", help="short or full cell name (default: the configuration's)")
+    characterise.add_argument("--jobs", type=int)
+    characterise.add_argument("--out", default="build")
+
+    check = commands.add_parser("check", help="own checks: unseen points and three-state capacitance")
+    check.add_argument("--kit", required=True)
+    check.add_argument("--corner", action="append", required=True)
+    check.add_argument("--cell", action="append")
+    check.add_argument("--jobs", type=int)
+    check.add_argument("--out", default="build")
+
+    arguments = parser.parse_args(argv)
+    if arguments.command == "characterise":
+        from imzed.flow import characterise_command
+        return characterise_command(arguments)
+    if arguments.command == "check":
+        from imzed.flow import check_command
+        return check_command(arguments)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,383 @@
+"""Per-cell characterisation."""
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+from imzed.kits import get_kit
+from imzed.measure import RunError, Segment, echo_values
+from imzed.run import Deck
+
+DECKS = Path(__file__).parent / "decks"
+TIMED = ("combinational", "three_state_enable")
+TIME_STEP = "5p"
+FIRST_EDGE = 0.2e-9
+PIN_SLEW = 0.1e-9
+PIN_SETTLE = 2e-9
+SETTLED = 0.02
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+def template(kind: str) -> dict[str, Template]:
+    sections, name = {}, None
+    for line in (DECKS / f"{kind}.sp").read_text().splitlines():
+        if line.startswith("*@"):
+            name = line[2:].strip()
+            sections[name] = []
+        elif name:
+            sections[name].append(line)
+    return {key: Template("\n".join(lines)) for key, lines in sections.items()}
+
+
+def fill(section: Template, **values) -> str:
+    try:
+        return section.substitute(**values)
+    except KeyError as error:
+        raise CharacteriseError(f"deck template wants {error}")
+
+
+def subckt_ports(netlist: Path, cell: str) -> list[str]:
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise CharacteriseError(f"{netlist} has no subcircuit {cell}")
+
+
+def unit_scale(text: str, base: str) -> float:
+    match = re.fullmatch(r"\s*(\d*\.?\d*)\s*([munpf]?)" + base + r"\s*", str(text), re.IGNORECASE)
+    if not match:
+        raise CharacteriseError(f"cannot read the unit {text!r}")
+    prefixes = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    return float(match.group(1) or 1) * prefixes[match.group(2).lower()]
+
+
+@dataclass
+class Conventions:
+    vdd: float
+    time: float
+    cap: float
+    input_rise: float
+    input_fall: float
+    output_rise: float
+    output_fall: float
+    lower_rise: float
+    upper_rise: float
+    lower_fall: float
+    upper_fall: float
+    derate: float
+
+    @classmethod
+    def from_library(cls, library, vdd: float):
+        attributes = library.attributes
+        cap_value, cap_unit = attributes["capacitive_load_unit"]
+        return cls(
+            vdd=vdd,
+            time=unit_scale(attributes["time_unit"], "s"),
+            cap=float(cap_value) * unit_scale(cap_unit, "f"),
+            input_rise=float(attributes["input_threshold_pct_rise"]) / 100,
+            input_fall=float(attributes["input_threshold_pct_fall"]) / 100,
+            output_rise=float(attributes["output_threshold_pct_rise"]) / 100,
+            output_fall=float(attributes["output_threshold_pct_fall"]) / 100,
+            lower_rise=float(attributes["slew_lower_threshold_pct_rise"]) / 100,
+            upper_rise=float(attributes["slew_upper_threshold_pct_rise"]) / 100,
+            lower_fall=float(attributes["slew_lower_threshold_pct_fall"]) / 100,
+            upper_fall=float(attributes["slew_upper_threshold_pct_fall"]) / 100,
+            derate=float(attributes["slew_derate_from_library"]),
+        )
+
+    def full_swing(self, rising: bool) -> float:
+        span = self.upper_rise - self.lower_rise if rising else self.upper_fall - self.lower_fall
+        return self.derate / span
+
+
+@dataclass
+class Experiment:
+    arc: int
+    edge: str
+    state: dict
+    number: int
+    slews: list
+    loads: list
+
+
+@dataclass
+class Plan:
+    kit: str
+    corner: str
+    cell: str
+    arcs: list
+    grids: list
+    experiments: list = field(default_factory=list)
+    slews: list = field(default_factory=list)
+    deck: Deck | None = None
+    three_state_pins: dict = field(default_factory=dict)
+
+
+def rail(level: int) -> str:
+    return "vpwr" if level else "0"
+
+
+def port_nodes(ports, kit, cell, pin_nodes: dict) -> str:
+    nodes = []
+    for port in ports:
+        if port in pin_nodes:
+            nodes.append(pin_nodes[port])
+        elif port in kit.power:
+            nodes.append("vpwr" if kit.power[port] == "vdd" else "0")
+        else:
+            raise CharacteriseError(f"{cell}: port {port} is neither a pin nor a supply")
+    return " ".join(nodes)
+
+
+def settle_time(kit_cell, conventions: Conventions) -> float:
+    longest = 0.0
+    for pin in kit_cell.pins.values():
+        for timing in pin.timings:
+            delays = [value for name in ("cell_rise", "cell_fall") if name in timing.tables
+                      for row in timing.tables[name].values for value in row]
+            slews = [value for name in ("rise_transition", "fall_transition") if name in timing.tables
+                     for row in timing.tables[name].values for value in row]
+            if delays and slews:
+                longest = max(longest, max(delays) + max(slews))
+    return max(1e-9, 2 * longest * conventions.time)
+
+
+def plan_cell(kit_name, corner_name, cell, kit_library, arcs, grids, netlist: Path) -> Plan:
+    kit = get_kit(kit_name)
+    corner = kit.corner(corner_name)
+    kit_cell = kit_library.cells[cell]
+    conventions = Conventions.from_library(kit_library, corner.vdd)
+    ports = subckt_ports(netlist, cell)
+    inputs = [name for name, pin in kit_cell.pins.items() if pin.direction == "input"]
+    plan = Plan(kit_name, corner_name, cell, arcs, grids)
+
+    from imzed.arcs import evaluate
+
+    # three-state outputs and the state that turns each off
+    for name, pin in kit_cell.pins.items():
+        if pin.direction == "output" and pin.three_state:
+            off = first_state(inputs, lambda levels: evaluate(pin.three_state, levels) == 1)
+            if off is None:
+                raise CharacteriseError(f"{cell}: {name} is never disabled")
+            plan.three_state_pins[name] = off
+
+    # experiments, one set of loads each
+    for number, (arc, (index_1, index_2)) in enumerate(zip(arcs, grids)):
+        if arc.timing_type not in TIMED:
+            raise CharacteriseError(f"{cell}: no deck for {arc.timing_type}")
+        for edge in ("rise", "fall"):
+            for state in arc.states[edge]:
+                plan.experiments.append(Experiment(number, edge, dict(state), len(plan.experiments),
+                                                   list(index_1), list(index_2)))
+    plan.slews = sorted({slew for experiment in plan.experiments for slew in experiment.slews})
+
+    # smallest load per three-state pin and edge
+    smallest = {}
+    for experiment in plan.experiments:
+        arc = arcs[experiment.arc]
+        if arc.output in plan.three_state_pins:
+            key = (arc.output, experiment.edge)
+            smallest[key] = min(smallest.get(key, float("inf")), min(experiment.loads))
+
+    settle = settle_time(kit_cell, conventions)
+    plan.deck = build_deck(kit, corner, cell, kit_cell, conventions, plan, ports, inputs, netlist, settle, smallest)
+    return plan
+
+
+def first_state(inputs, predicate):
+    for code in range(2 ** len(inputs)):
+        levels = {pin: (code >> bit) & 1 for bit, pin in enumerate(inputs)}
+        if predicate(levels):
+            return levels
+    return None
+
+
+def cap_param(pin: str, edge: str) -> str:
+    return f"cp_{pin.lower()}_{edge}"
+
+
+def timeline(slew: float, conventions: Conventions, settle: float):
+    ramp = slew * max(conventions.full_swing(True), conventions.full_swing(False))
+    second = FIRST_EDGE + ramp + settle
+    return second, second + ramp + settle
+
+
+def build_deck(kit, corner, cell, kit_cell, conventions, plan, ports, inputs, netlist, settle, smallest) -> Deck:
+    vdd = conventions.vdd
+    header = Template((DECKS / "header.sp").read_text())
+    pincap = template("pincap")
+    parts = {kind: template(kind) for kind in TIMED}
+    params = " ".join(f"{cap_param(pin, edge)}=0" for pin in plan.three_state_pins for edge in ("rise", "fall"))
+    first_slew = plan.slews[0] * conventions.time
+    lines = [fill(header, cell=cell, corner=corner.name, models="\n".join(kit.model_lines(corner.name)),
+                  netlist=netlist.resolve(), temp=corner.temp, vdd=vdd, tr=first_slew,
+                  t2=timeline(first_slew, conventions, settle)[0],
+                  params=f".param {params}" if params else "")]
+
+    # pin capacitance instances
+    pin_ramp = PIN_SLEW * conventions.full_swing(True)
+    pin_t2 = FIRST_EDGE + pin_ramp + PIN_SETTLE
+    pin_end = pin_t2 + pin_ramp + PIN_SETTLE
+    measured_pins = inputs + list(plan.three_state_pins)
+    pin_measures = []
+    for number, pin in enumerate(measured_pins):
+        tag = f"p{number}"
+        levels = plan.three_state_pins.get(pin, {name: 0 for name in inputs})
+        nodes = {name: rail(levels.get(name, 0)) for name in inputs}
+        nodes[pin] = f"{tag}_pin"
+        for other, pin_data in kit_cell.pins.items():
+            if pin_data.direction == "output" and other != pin:
+                nodes[other] = f"{tag}_{other.lower()}"
+        values = dict(tag=tag, node=f"{tag}_pin", t1=FIRST_EDGE, t2=pin_t2, tend=pin_end, ramp=pin_ramp,
+                      vdd=vdd, name=tag, ports=port_nodes(ports, kit, cell, nodes), cell=cell, pin=pin)
+        lines.append(fill(pincap["source"], **values))
+        pin_measures.append(fill(pincap["measure"], **values))
+        if pin in plan.three_state_pins:
+            for edge, prefix in (("rise", "cr"), ("fall", "cf")):
+                pin_measures.append(f"alterparam {cap_param(pin, edge)} = $&{prefix}{tag}")
+                limit = smallest.get((pin, edge))
+                if limit is not None:
+                    farads = limit * conventions.cap
+                    pin_measures += [f"if {prefix}{tag} >= {farads:.6g}",
+                                     f'echo "IMZED refuse {pin} {edge} capacitance $&{prefix}{tag} F is not below the smallest index {farads:.6g} F"',
+                                     "quit", "end"]
+
+    # arc stimulus and loads
+    measures = {}
+    for experiment in plan.experiments:
+        arc = plan.arcs[experiment.arc]
+        part = parts[arc.timing_type]
+        tag = f"e{experiment.number}"
+        node = f"{tag}_in"
+        enable = arc.timing_type == "three_state_enable"
+        rising_input = (arc.timing_sense == "positive_unate") if enable else True
+        source = dict(tag=tag, node=node, start=0 if rising_input else vdd, end=vdd if rising_input else 0,
+                      t1=FIRST_EDGE, t2="t2", full=conventions.full_swing(rising_input))
+        lines.append(fill(part["source"], **source))
+        if enable:
+            first_edge = True
+            input_edge = "rise" if rising_input else "fall"
+        else:
+            first_edge = (experiment.edge == "rise") == (arc.timing_sense == "positive_unate")
+            input_edge = "rise" if first_edge else "fall"
+        output_rises = experiment.edge == "rise"
+        for load_number, load in enumerate(experiment.loads):
+            name = f"{tag}l{load_number}"
+            out = f"{name}_out"
+            nodes = {pin: rail(level) for pin, level in experiment.state.items()}
+            nodes[arc.related_pin] = node
+            nodes[arc.output] = out
+            for other, pin_data in kit_cell.pins.items():
+                if pin_data.direction == "output" and other not in nodes:
+                    nodes[other] = f"{name}_{other.lower()}"
+            pincap_term = cap_param(arc.output, experiment.edge) if arc.output in plan.three_state_pins else "0"
+            lines.append(fill(part["load"], name=name, ports=port_nodes(ports, kit, cell, nodes), cell=cell,
+                              out=out, index=f"{load * conventions.cap:.6g}", pincap=pincap_term,
+                              rail="0" if output_rises else "vpwr", tag=tag))
+            measures[(experiment.number, load_number)] = dict(
+                name=name, node=node, out=out,
+                vin=vdd * (conventions.input_rise if input_edge == "rise" else conventions.input_fall),
+                vout=vdd * (conventions.output_rise if output_rises else conventions.output_fall),
+                in_edge=input_edge, out_edge=experiment.edge,
+                vfrom=vdd * (conventions.lower_rise if output_rises else conventions.upper_fall),
+                vto=vdd * (conventions.upper_rise if output_rises else conventions.lower_fall),
+                first_edge=first_edge)
+    part_for = {experiment.number: parts[plan.arcs[experiment.arc].timing_type] for experiment in plan.experiments}
+
+    # control: pin capacitance first, then one transient per slew
+    control = [".control", 'echo "IMZED segment pincap"', f"tran {TIME_STEP} {pin_end:.6g}"] + pin_measures
+    control.append("alterparam pinon = 0")
+    for slew_number, slew in enumerate(plan.slews):
+        seconds = slew * conventions.time
+        second, stop = timeline(seconds, conventions, settle)
+        control += [f"alterparam tr = {seconds:.6g}", f"alterparam t2 = {second:.6g}", "reset",
+                    f'echo "IMZED segment slew {slew_number}"', f"tran {TIME_STEP} {stop:.6g}"]
+        for experiment in plan.experiments:
+            if slew not in experiment.slews:
+                continue
+            for load_number in range(len(experiment.loads)):
+                values = measures[(experiment.number, load_number)]
+                before, after = (FIRST_EDGE, second - 1e-12) if values["first_edge"] else (second, stop - 1e-12)
+                control.append(fill(part_for[experiment.number]["measure"], tbefore=f"{before:.6g}",
+                                    tafter=f"{after:.6g}", **values))
+    control += [".endc", ".end"]
+    text = "\n".join(lines + control) + "\n"
+    return Deck(name=f"{kit.name}/{corner.name}/{cell}", text=text, spiceinit=kit.spiceinit_lines(), env=dict(kit.env))
+
+
+def collect(plan: Plan, conventions: Conventions, output) -> dict:
+    if isinstance(output, Exception):
+        return failed_result(plan, str(output))
+    segments = [Segment(**segment) for segment in output["segments"]]
+    by_label = {segment.label: segment for segment in segments}
+    if "pincap" not in by_label:
+        return failed_result(plan, "no pin capacitance segment in the output")
+
+    # pin capacitance in library units
+    pins = {}
+    for pin, edge, value in echo_values(by_label["pincap"], "cap"):
+        pins.setdefault(pin, {})[f"{edge}_capacitance"] = float(value) / conventions.cap
+
+    # tables per arc, slowest state per entry
+    arcs = []
+    for number, (arc, (index_1, index_2)) in enumerate(zip(plan.arcs, plan.grids)):
+        entry = dict(output=arc.output, related_pin=arc.related_pin, timing_type=arc.timing_type,
+                     timing_sense=arc.timing_sense, when=arc.when, sdf_cond=arc.sdf_cond,
+                     index_1=list(index_1), index_2=list(index_2), tables=None, error=None)
+        try:
+            entry["tables"] = arc_tables(plan, conventions, number, by_label)
+        except CharacteriseError as error:
+            entry["error"] = str(error)
+        arcs.append(entry)
+    return dict(kit=plan.kit, corner=plan.corner, cell=plan.cell, vdd=conventions.vdd, pins=pins, arcs=arcs,
+                error=None)
+
+
+def arc_tables(plan: Plan, conventions: Conventions, number: int, by_label: dict) -> dict:
+    vdd = conventions.vdd
+    tables = {}
+    for experiment in plan.experiments:
+        if experiment.arc != number:
+            continue
+        delay_name = "cell_rise" if experiment.edge == "rise" else "cell_fall"
+        slew_name = "rise_transition" if experiment.edge == "rise" else "fall_transition"
+        start, finish = (0.0, vdd) if experiment.edge == "rise" else (vdd, 0.0)
+        delays = tables.setdefault(delay_name, [[None] * len(experiment.loads) for _ in experiment.slews])
+        slews = tables.setdefault(slew_name, [[None] * len(experiment.loads) for _ in experiment.slews])
+        for row, slew in enumerate(experiment.slews):
+            segment = by_label.get(f"slew {plan.slews.index(slew)}")
+            if segment is None:
+                raise CharacteriseError(f"no transient for slew {slew}")
+            for column in range(len(experiment.loads)):
+                name = f"e{experiment.number}l{column}"
+                where = f"at slew {slew} load {experiment.loads[column]} ({experiment.edge}, state {experiment.state})"
+                values = {}
+                for prefix in "dsba":
+                    key = f"{prefix}{name}"
+                    if key in segment.failed:
+                        raise CharacteriseError(f"measure {key} failed {where}")
+                    if key not in segment.values:
+                        raise CharacteriseError(f"measure {key} missing {where}")
+                    values[prefix] = segment.values[key]
+                if abs(values["b"] - start) > SETTLED * vdd:
+                    raise CharacteriseError(f"output at {values['b']:.3f} V, not at its start level, {where}")
+                if abs(values["a"] - finish) > SETTLED * vdd:
+                    raise CharacteriseError(f"output at {values['a']:.3f} V, not settled, {where}")
+                if values["d"] <= 0 or values["s"] <= 0:
+                    raise CharacteriseError(f"non-positive delay or slew {where}")
+                delay = values["d"] / conventions.time
+                transition = values["s"] / conventions.derate / conventions.time
+                previous = delays[row][column]
+                delays[row][column] = delay if previous is None else max(previous, delay)
+                previous = slews[row][column]
+                slews[row][column] = transition if previous is None else max(previous, transition)
+    return tables
+
+
+def failed_result(plan: Plan, reason: str) -> dict:
+    return dict(kit=plan.kit, corner=plan.corner, cell=plan.cell, pins={}, arcs=[], error=reason)

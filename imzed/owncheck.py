@@ -1,0 +1,161 @@
+"""Own checks of three-state outputs."""
+
+import json
+from pathlib import Path
+from string import Template
+
+from imzed.accuracy import check_grid, compare_table
+from imzed.characterise import (DECKS, FIRST_EDGE, TIME_STEP, Conventions, collect, fill, port_nodes, rail,
+                                subckt_ports, template)
+from imzed.flow import configured_cells, plan_corner, say
+from imzed.kits import get_kit
+from imzed.liberty.reader import read_kit_liberty
+from imzed.measure import RunError, Segment, echo_values
+from imzed.run import Deck, Pool
+
+ARC_PCT = 5.0
+ARC_PS = 2.0
+CAP_PCT = 10.0
+CHARGE_CURRENT = 20e-6
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def written_timing(written_cell, arc):
+    pin = written_cell.pins.get(arc.output)
+    if pin is None:
+        return None
+    for timing in pin.timings:
+        if (timing.related_pin, timing.timing_type, timing.timing_sense, timing.when) == \
+                (arc.related_pin, arc.timing_type, arc.timing_sense, arc.when):
+            return timing
+    return None
+
+
+def unseen_checks(kit, corner, cells, out: Path, pool: Pool, libraries: dict) -> list[tuple[str, bool, str]]:
+    def override(cell, arc):
+        written = libraries[cell].cells[cell]
+        if not written.pins[arc.output].three_state:
+            return None
+        timing = written_timing(written, arc)
+        if timing is None:
+            return None
+        table = timing.tables["cell_rise"]
+        slews, loads, _ = check_grid(table.index_1, table.index_2)
+        return slews, loads
+
+    kit_library, plans, _ = plan_corner(kit.name, corner, cells, out / "owncheck", grids={}, override=override)
+    plans = [plan for plan in plans if plan.arcs]
+    say(f"{kit.name} {corner}: unseen points on {sum(len(plan.arcs) for plan in plans)} three-state arcs, "
+        f"{sum(len(plan.slews) for plan in plans)} transients")
+    outputs = pool.run([plan.deck for plan in plans])
+    conventions = Conventions.from_library(kit_library, kit.corner(corner).vdd)
+    lines = []
+    for plan, output in zip(plans, outputs):
+        result = collect(plan, conventions, output)
+        if result["error"]:
+            lines.append((f"{kit.name}/{corner}/{plan.cell}", False, f"check run failed: {result['error']}"))
+            continue
+        for arc, measured in zip(plan.arcs, result["arcs"]):
+            name = f"{kit.name}/{corner}/{plan.cell}/{arc.output}/{arc.related_pin}/{arc.timing_type}/{arc.timing_sense}"
+            timing = written_timing(libraries[plan.cell].cells[plan.cell], arc)
+            if measured["error"]:
+                lines.append((name, False, f"check run failed: {measured['error']}"))
+                continue
+            for table_name in TABLES:
+                table = timing.tables.get(table_name)
+                if table is None:
+                    lines.append((f"{name}/{table_name}", False, "table missing from the written Liberty"))
+                    continue
+                points = {(slew, load): measured["tables"][table_name][row][column]
+                          for row, slew in enumerate(measured["index_1"])
+                          for column, load in enumerate(measured["index_2"])
+                          if slew not in table.index_1 or load not in table.index_2}
+                report = compare_table(table.index_1, table.index_2, table.values, points,
+                                       pct=ARC_PCT, ps=ARC_PS, time_unit_s=conventions.time)
+                lines.append((f"{name}/{table_name}", report.passed, report.summary()))
+    return lines
+
+
+def charge_deck(kit, corner, cell, kit_cell, netlist: Path, conventions: Conventions) -> Deck:
+    from imzed.arcs import evaluate
+    from imzed.characterise import first_state
+
+    vdd = conventions.vdd
+    header = Template((DECKS / "header.sp").read_text())
+    part = template("pincap_current")
+    ports = subckt_ports(netlist, cell)
+    inputs = [name for name, pin in kit_cell.pins.items() if pin.direction == "input"]
+    lines = [fill(header, cell=cell, corner=corner.name, models="\n".join(kit.model_lines(corner.name)),
+                  netlist=netlist.resolve(), temp=corner.temp, vdd=vdd, tr=1e-10, t2=1e-9, params="")]
+    measures = []
+    for name, pin in kit_cell.pins.items():
+        if pin.direction != "output" or not pin.three_state:
+            continue
+        off = first_state(inputs, lambda levels: evaluate(pin.three_state, levels) == 1)
+        for edge, start, target in (("rise", "0", vdd), ("fall", "vpwr", 0.0)):
+            tag = f"q{name.lower()}{edge[0]}"
+            nodes = {other: rail(off[other]) for other in inputs}
+            nodes[name] = f"{tag}_pin"
+            values = dict(tag=tag, node=f"{tag}_pin", ports=port_nodes(ports, kit, cell, nodes), cell=cell,
+                          start=start, release=FIRST_EDGE, current=CHARGE_CURRENT if edge == "rise" else -CHARGE_CURRENT,
+                          target=target, edge=edge, pin=name, vdd=vdd)
+            lines.append(fill(part["source"], **values))
+            measures.append(fill(part["measure"], **values))
+    control = [".control", 'echo "IMZED segment charge"', f"tran {TIME_STEP} 20n"] + measures + [".endc", ".end"]
+    return Deck(name=f"{kit.name}/{corner.name}/{cell}/charge", text="\n".join(lines + control) + "\n",
+                spiceinit=kit.spiceinit_lines(), env=dict(kit.env))
+
+
+def capacitance_checks(kit, corner, cells, out: Path, pool: Pool, libraries: dict, kit_library) -> list:
+    conventions = Conventions.from_library(kit_library, kit.corner(corner).vdd)
+    decks = [charge_deck(kit, kit.corner(corner), cell, kit_library.cells[cell],
+                         out / "extracted" / f"{cell}.spice", conventions) for cell in cells]
+    outputs = pool.run(decks)
+    lines = []
+    for cell, output in zip(cells, outputs):
+        if isinstance(output, RunError):
+            lines.append((f"{kit.name}/{corner}/{cell}/capacitance", False, f"charge run failed: {output}"))
+            continue
+        segment = Segment(**output["segments"][-1])
+        measured = {(pin, edge): float(value) / conventions.cap for pin, edge, value in echo_values(segment, "charge")}
+        written = libraries[cell].cells[cell]
+        for name, pin in written.pins.items():
+            if pin.direction != "output" or not pin.three_state:
+                continue
+            for edge in ("rise", "fall"):
+                item = f"{kit.name}/{corner}/{cell}/{name}/{edge}_capacitance"
+                value = getattr(pin, f"{edge}_capacitance")
+                reference = measured.get((name, edge))
+                if value is None or reference is None or reference <= 0:
+                    lines.append((item, False, f"missing: Liberty {value}, constant-current {reference}"))
+                    continue
+                error = (value - reference) / reference * 100
+                lines.append((item, abs(error) <= CAP_PCT,
+                              f"Liberty {value:.6g}, constant-current {reference:.6g} ({error:+.2f}%, bound {CAP_PCT:g}%)"))
+    return lines
+
+
+def run_checks(arguments) -> int:
+    kit = get_kit(arguments.kit)
+    out = Path(arguments.out)
+    cells = [kit.full_name(cell) for cell in (arguments.cell or configured_cells(kit.name))]
+    pool = Pool(root=out, jobs=arguments.jobs)
+    lines = []
+    for corner in arguments.corner:
+        libraries = {}
+        for cell in cells:
+            path = out / "lib" / kit.name / corner / f"{cell}.lib"
+            libraries[cell] = read_kit_liberty(path, [cell])
+        kit_library, _, _ = plan_corner(kit.name, corner, cells, out, grids={}, override=lambda cell, arc: None)
+        lines += unseen_checks(kit, corner, cells, out, pool, libraries)
+        lines += capacitance_checks(kit, corner, cells, out, pool, libraries, kit_library)
+
+    report = out / "reports" / f"owncheck.{kit.name}.txt"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    text = "".join(f"{'pass' if passed else 'FAIL'}  {name}  {detail}\n" for name, passed, detail in lines)
+    report.write_text(text)
+    print(text, end="")
+    failed = sum(1 for _, passed, _ in lines if not passed)
+    say(f"own checks: {len(lines) - failed} passed, {failed} failed ({report})")
+    (out / "reports" / f"owncheck.{kit.name}.json").write_text(json.dumps(lines, indent=1))
+    return 1 if failed or not lines else 0
