@@ -22,10 +22,20 @@ def main(argv=None):
     check.add_argument("--jobs", type=int)
     check.add_argument("--out", default="build")
 
+    grid = commands.add_parser("grid", help="write the committed index grids")
+    grid.add_argument("--kit", required=True)
+    grid.add_argument("--corner", action="append", required=True)
+    grid.add_argument("--cell", action="append")
+    grid.add_argument("--jobs", type=int)
+    grid.add_argument("--out", default="build")
+
     arguments = parser.parse_args(argv)
     if arguments.command == "characterise":
         from imzed.flow import characterise_command
         return characterise_command(arguments)
+    if arguments.command == "grid":
+        from imzed.grid import grid_command
+        return grid_command(arguments)
     if arguments.command == "check":
         from imzed.flow import check_command
         return check_command(arguments)

@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
+from imzed.arcs import evaluate
 from imzed.kits import get_kit
 from imzed.measure import RunError, Segment, echo_values
 from imzed.run import Deck
@@ -12,6 +13,7 @@ from imzed.run import Deck
 DECKS = Path(__file__).parent / "decks"
 TIMED = ("combinational", "three_state_enable")
 TIME_STEP = "5p"
+PIN_STEP = "20p"
 FIRST_EDGE = 0.2e-9
 PIN_SLEW = 0.1e-9
 PIN_SETTLE = 2e-9
@@ -156,8 +158,6 @@ def plan_cell(kit_name, corner_name, cell, kit_library, arcs, grids, netlist: Pa
     inputs = [name for name, pin in kit_cell.pins.items() if pin.direction == "input"]
     plan = Plan(kit_name, corner_name, cell, arcs, grids)
 
-    from imzed.arcs import evaluate
-
     # three-state outputs and the state that turns each off
     for name, pin in kit_cell.pins.items():
         if pin.direction == "output" and pin.three_state:
@@ -189,12 +189,18 @@ def plan_cell(kit_name, corner_name, cell, kit_library, arcs, grids, netlist: Pa
     return plan
 
 
-def first_state(inputs, predicate):
+def all_states(inputs, predicate) -> list[dict]:
+    states = []
     for code in range(2 ** len(inputs)):
         levels = {pin: (code >> bit) & 1 for bit, pin in enumerate(inputs)}
         if predicate(levels):
-            return levels
-    return None
+            states.append(levels)
+    return states
+
+
+def first_state(inputs, predicate):
+    states = all_states(inputs, predicate)
+    return states[0] if states else None
 
 
 def cap_param(pin: str, edge: str) -> str:
@@ -213,38 +219,51 @@ def build_deck(kit, corner, cell, kit_cell, conventions, plan, ports, inputs, ne
     pincap = template("pincap")
     parts = {kind: template(kind) for kind in TIMED}
     params = " ".join(f"{cap_param(pin, edge)}=0" for pin in plan.three_state_pins for edge in ("rise", "fall"))
-    first_slew = plan.slews[0] * conventions.time
+    first_slew = plan.slews[0] * conventions.time if plan.slews else PIN_SLEW
     lines = [fill(header, cell=cell, corner=corner.name, models="\n".join(kit.model_lines(corner.name)),
                   netlist=netlist.resolve(), temp=corner.temp, vdd=vdd, tr=first_slew,
-                  t2=timeline(first_slew, conventions, settle)[0],
                   params=f".param {params}" if params else "")]
 
-    # pin capacitance instances
+    # pin capacitance instances, every off state of a three-state pin
     pin_ramp = PIN_SLEW * conventions.full_swing(True)
     pin_t2 = FIRST_EDGE + pin_ramp + PIN_SETTLE
     pin_end = pin_t2 + pin_ramp + PIN_SETTLE
-    measured_pins = inputs + list(plan.three_state_pins)
     pin_measures = []
-    for number, pin in enumerate(measured_pins):
-        tag = f"p{number}"
-        levels = plan.three_state_pins.get(pin, {name: 0 for name in inputs})
-        nodes = {name: rail(levels.get(name, 0)) for name in inputs}
-        nodes[pin] = f"{tag}_pin"
-        for other, pin_data in kit_cell.pins.items():
-            if pin_data.direction == "output" and other != pin:
-                nodes[other] = f"{tag}_{other.lower()}"
-        values = dict(tag=tag, node=f"{tag}_pin", t1=FIRST_EDGE, t2=pin_t2, tend=pin_end, ramp=pin_ramp,
-                      vdd=vdd, name=tag, ports=port_nodes(ports, kit, cell, nodes), cell=cell, pin=pin)
-        lines.append(fill(pincap["source"], **values))
-        pin_measures.append(fill(pincap["measure"], **values))
+    for number, pin in enumerate(inputs + list(plan.three_state_pins)):
         if pin in plan.three_state_pins:
-            for edge, prefix in (("rise", "cr"), ("fall", "cf")):
-                pin_measures.append(f"alterparam {cap_param(pin, edge)} = $&{prefix}{tag}")
+            states = all_states(inputs, lambda levels: evaluate(kit_cell.pins[pin].three_state, levels) == 1)
+        else:
+            states = [{name: 0 for name in inputs}]
+        tags = []
+        for state_number, levels in enumerate(states):
+            tag = f"p{number}s{state_number}"
+            tags.append(tag)
+            nodes = {name: rail(levels.get(name, 0)) for name in inputs}
+            nodes[pin] = f"{tag}_pin"
+            for other, pin_data in kit_cell.pins.items():
+                if pin_data.direction == "output" and other != pin:
+                    nodes[other] = f"{tag}_{other.lower()}"
+            state_text = ",".join(f"{name}={level}" for name, level in levels.items() if name != pin)
+            values = dict(tag=tag, node=f"{tag}_pin", t1=FIRST_EDGE, t2=pin_t2, tend=pin_end, ramp=pin_ramp,
+                          vdd=vdd, name=tag, ports=port_nodes(ports, kit, cell, nodes), cell=cell, pin=pin,
+                          state=state_text or "-")
+            lines.append(fill(pincap["source"], **values))
+            pin_measures.append(fill(pincap["measure"], **values))
+
+        # keep the largest over the states
+        for edge, prefix in (("rise", "cr"), ("fall", "cf")):
+            total = f"{prefix}p{number}"
+            pin_measures.append(f"let {total} = {prefix}{tags[0]}")
+            for tag in tags[1:]:
+                pin_measures += [f"if {prefix}{tag} > {total}", f"let {total} = {prefix}{tag}", "end"]
+            pin_measures.append(f'echo "IMZED cap {pin} {edge} $&{total}"')
+            if pin in plan.three_state_pins:
+                pin_measures.append(f"alterparam {cap_param(pin, edge)} = $&{total}")
                 limit = smallest.get((pin, edge))
                 if limit is not None:
                     farads = limit * conventions.cap
-                    pin_measures += [f"if {prefix}{tag} >= {farads:.6g}",
-                                     f'echo "IMZED refuse {pin} {edge} capacitance $&{prefix}{tag} F is not below the smallest index {farads:.6g} F"',
+                    pin_measures += [f"if {total} > {farads:.6g}",
+                                     f'echo "IMZED refuse {pin} {edge} capacitance $&{total} F is above the smallest index {farads:.6g} F"',
                                      "quit", "end"]
 
     # arc stimulus and loads
@@ -257,7 +276,7 @@ def build_deck(kit, corner, cell, kit_cell, conventions, plan, ports, inputs, ne
         enable = arc.timing_type == "three_state_enable"
         rising_input = (arc.timing_sense == "positive_unate") if enable else True
         source = dict(tag=tag, node=node, start=0 if rising_input else vdd, end=vdd if rising_input else 0,
-                      t1=FIRST_EDGE, t2="t2", full=conventions.full_swing(rising_input))
+                      t1="t1", t2="t2", full=conventions.full_swing(rising_input))
         lines.append(fill(part["source"], **source))
         if enable:
             first_edge = True
@@ -290,12 +309,13 @@ def build_deck(kit, corner, cell, kit_cell, conventions, plan, ports, inputs, ne
     part_for = {experiment.number: parts[plan.arcs[experiment.arc].timing_type] for experiment in plan.experiments}
 
     # control: pin capacitance first, then one transient per slew
-    control = [".control", 'echo "IMZED segment pincap"', f"tran {TIME_STEP} {pin_end:.6g}"] + pin_measures
+    control = [".control", 'echo "IMZED segment pincap"', f"tran 1p {pin_end:.6g} 0 {PIN_STEP}"] + pin_measures
     control.append("alterparam pinon = 0")
     for slew_number, slew in enumerate(plan.slews):
         seconds = slew * conventions.time
         second, stop = timeline(seconds, conventions, settle)
-        control += [f"alterparam tr = {seconds:.6g}", f"alterparam t2 = {second:.6g}", "reset",
+        control += [f"alterparam tr = {seconds:.6g}", f"alterparam t1 = {FIRST_EDGE:.6g}",
+                    f"alterparam t2 = {second:.6g}", "reset",
                     f'echo "IMZED segment slew {slew_number}"', f"tran {TIME_STEP} {stop:.6g}"]
         for experiment in plan.experiments:
             if slew not in experiment.slews:
@@ -368,8 +388,9 @@ def arc_tables(plan: Plan, conventions: Conventions, number: int, by_label: dict
                     raise CharacteriseError(f"output at {values['b']:.3f} V, not at its start level, {where}")
                 if abs(values["a"] - finish) > SETTLED * vdd:
                     raise CharacteriseError(f"output at {values['a']:.3f} V, not settled, {where}")
-                if values["d"] <= 0 or values["s"] <= 0:
-                    raise CharacteriseError(f"non-positive delay or slew {where}")
+                # a delay may be negative on a slow input edge and a light load, a slew may not
+                if values["s"] <= 0:
+                    raise CharacteriseError(f"non-positive slew {where}")
                 delay = values["d"] / conventions.time
                 transition = values["s"] / conventions.derate / conventions.time
                 previous = delays[row][column]

@@ -1,6 +1,7 @@
 """Own checks of three-state outputs."""
 
 import json
+from itertools import product
 from pathlib import Path
 from string import Template
 
@@ -78,7 +79,7 @@ def unseen_checks(kit, corner, cells, out: Path, pool: Pool, libraries: dict) ->
 
 def charge_deck(kit, corner, cell, kit_cell, netlist: Path, conventions: Conventions) -> Deck:
     from imzed.arcs import evaluate
-    from imzed.characterise import first_state
+    from imzed.characterise import all_states
 
     vdd = conventions.vdd
     header = Template((DECKS / "header.sp").read_text())
@@ -86,14 +87,14 @@ def charge_deck(kit, corner, cell, kit_cell, netlist: Path, conventions: Convent
     ports = subckt_ports(netlist, cell)
     inputs = [name for name, pin in kit_cell.pins.items() if pin.direction == "input"]
     lines = [fill(header, cell=cell, corner=corner.name, models="\n".join(kit.model_lines(corner.name)),
-                  netlist=netlist.resolve(), temp=corner.temp, vdd=vdd, tr=1e-10, t2=1e-9, params="")]
+                  netlist=netlist.resolve(), temp=corner.temp, vdd=vdd, tr=1e-10, params="")]
     measures = []
     for name, pin in kit_cell.pins.items():
         if pin.direction != "output" or not pin.three_state:
             continue
-        off = first_state(inputs, lambda levels: evaluate(pin.three_state, levels) == 1)
-        for edge, start, target in (("rise", "0", vdd), ("fall", "vpwr", 0.0)):
-            tag = f"q{name.lower()}{edge[0]}"
+        states = all_states(inputs, lambda levels: evaluate(pin.three_state, levels) == 1)
+        for (edge, start, target), (number, off) in product((("rise", "0", vdd), ("fall", "vpwr", 0.0)), enumerate(states)):
+            tag = f"q{name.lower()}{edge[0]}{number}"
             nodes = {other: rail(off[other]) for other in inputs}
             nodes[name] = f"{tag}_pin"
             values = dict(tag=tag, node=f"{tag}_pin", ports=port_nodes(ports, kit, cell, nodes), cell=cell,
@@ -117,7 +118,9 @@ def capacitance_checks(kit, corner, cells, out: Path, pool: Pool, libraries: dic
             lines.append((f"{kit.name}/{corner}/{cell}/capacitance", False, f"charge run failed: {output}"))
             continue
         segment = Segment(**output["segments"][-1])
-        measured = {(pin, edge): float(value) / conventions.cap for pin, edge, value in echo_values(segment, "charge")}
+        measured = {}
+        for pin, edge, value in echo_values(segment, "charge"):
+            measured[(pin, edge)] = max(measured.get((pin, edge), 0.0), float(value) / conventions.cap)
         written = libraries[cell].cells[cell]
         for name, pin in written.pins.items():
             if pin.direction != "output" or not pin.three_state:

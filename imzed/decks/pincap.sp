@@ -7,5 +7,4 @@ meas tran qr${tag} integ i(V${tag}) from=${t1} to=${t2}
 meas tran qf${tag} integ i(V${tag}) from=${t2} to=${tend}
 let cr${tag} = -qr${tag}/${vdd}
 let cf${tag} = qf${tag}/${vdd}
-echo "IMZED cap ${pin} rise $$&cr${tag}"
-echo "IMZED cap ${pin} fall $$&cf${tag}"
+echo "IMZED capstate ${pin} ${state} $$&cr${tag} $$&cf${tag}"

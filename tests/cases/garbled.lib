@@ -1,0 +1,16 @@
+library (garbled) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  capacitive_load_unit (1, pf);
+  cell (inv_1) {
+    area : 3.75;
+    pin (A) {
+      direction : input;
+      capacitance 0.002;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+    }
+  }
+}
