@@ -52,7 +52,8 @@ def keyed_text(text: str, base: Path, env: dict, seen: dict) -> str:
             target = Path(expand(match.group(1), env))
             if not target.is_absolute():
                 target = base / target
-            line = f"{line} #{file_digest(target, env, seen)}"
+            # key the file by its content, not by where the repository lies
+            line = line[:match.start(1)] + file_digest(target, env, seen) + line[match.end(1):]
         lines.append(line)
     return "\n".join(lines)
 
