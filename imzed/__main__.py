@@ -19,6 +19,7 @@ def main(argv=None):
     check.add_argument("--kit", required=True)
     check.add_argument("--corner", action="append", required=True)
     check.add_argument("--cell", action="append")
+    check.add_argument("--only", choices=("unseen", "capacitance"), help="run one of the two checks")
     check.add_argument("--jobs", type=int)
     check.add_argument("--out", default="build")
 
@@ -29,6 +30,13 @@ def main(argv=None):
     grid.add_argument("--jobs", type=int)
     grid.add_argument("--out", default="build")
 
+    refine = commands.add_parser("refine", help="add midpoints to the committed grids where tables miss")
+    refine.add_argument("--kit", required=True)
+    refine.add_argument("--corner", action="append", required=True)
+    refine.add_argument("--cell", action="append")
+    refine.add_argument("--jobs", type=int)
+    refine.add_argument("--out", default="build")
+
     arguments = parser.parse_args(argv)
     if arguments.command == "characterise":
         from imzed.flow import characterise_command
@@ -36,6 +44,9 @@ def main(argv=None):
     if arguments.command == "grid":
         from imzed.grid import grid_command
         return grid_command(arguments)
+    if arguments.command == "refine":
+        from imzed.refine import refine_command
+        return refine_command(arguments)
     if arguments.command == "check":
         from imzed.flow import check_command
         return check_command(arguments)

@@ -7,7 +7,7 @@ from string import Template
 
 from imzed.arcs import evaluate
 from imzed.kits import get_kit
-from imzed.measure import RunError, Segment, echo_values
+from imzed.measure import Segment, echo_values
 from imzed.run import Deck
 
 DECKS = Path(__file__).parent / "decks"

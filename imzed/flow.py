@@ -4,6 +4,7 @@ import json
 import shlex
 import sys
 import tomllib
+from types import SimpleNamespace
 from pathlib import Path
 
 from imzed.arcs import cell_arcs
@@ -33,14 +34,14 @@ def committed_grids(kit_name: str) -> dict:
     with path.open("rb") as handle:
         tables = tomllib.load(handle).get("table", [])
     return {(table["cell"], table["corner"], table["output"], table["related_pin"], table["timing_type"]):
-            (table["index_1"], table["index_2"]) for table in tables}
+            (table["index_1"], table["index_2"], table.get("misses")) for table in tables}
 
 
 def arc_grid(kit_library, grids, corner, cell, arc):
     key = (cell, corner, arc.output, arc.related_pin, arc.timing_type)
     if key in grids:
         return grids[key]
-    return kit_library.arc_index(cell, arc.output, arc.related_pin, arc.timing_type)
+    return (*kit_library.arc_index(cell, arc.output, arc.related_pin, arc.timing_type), None)
 
 
 def arc_name(kit, corner, cell, arc) -> str:
@@ -59,7 +60,13 @@ def plan_corner(kit_name, corner, cells, out: Path, grids=None, override=None):
             if arc.timing_type not in TIMED:
                 skipped.append((arc_name(kit_name, corner, cell, arc), "no deck for this arc kind yet"))
                 continue
-            grid = override(cell, arc) if override else arc_grid(kit_library, grids, corner, cell, arc)
+            if override:
+                grid = override(cell, arc)
+            else:
+                *grid, misses = arc_grid(kit_library, grids, corner, cell, arc)
+                if misses and misses.startswith("still misses"):
+                    skipped.append((arc_name(kit_name, corner, cell, arc), f"grid refinement: {misses}"))
+                    continue
             if grid is None:
                 continue
             arcs.append(arc)
@@ -79,35 +86,78 @@ def characterise_command(arguments) -> int:
     for corner in arguments.corner:
         say(f"{kit.name} {corner}: planning {len(cells)} cells")
         kit_library, plans, skipped = plan_corner(kit.name, corner, cells, out)
-        left_out += skipped
+        left_out += [(f"imzed:arc:{name}", reason) for name, reason in skipped]
         say(f"{kit.name} {corner}: {sum(len(plan.arcs) for plan in plans)} arcs in {len(plans)} decks, "
             f"{sum(len(plan.slews) for plan in plans)} transients")
         outputs = pool.run([plan.deck for plan in plans])
         conventions = Conventions.from_library(kit_library, kit.corner(corner).vdd)
 
+        results = {}
         for plan, output in zip(plans, outputs):
             result = collect(plan, conventions, output)
-            results = out / "results" / kit.name / corner
-            results.mkdir(parents=True, exist_ok=True)
-            (results / f"{plan.cell}.json").write_text(json.dumps(result, indent=1))
             if result["error"]:
-                left_out.append((f"{kit.name}/{corner}/{plan.cell}", result["error"]))
+                # remove an earlier library so that no stale cell is judged
+                (out / "lib" / kit.name / corner / f"{plan.cell}.lib").unlink(missing_ok=True)
+                left_out.append((f"{Path(CONFIGURATIONS[kit.name]).stem}:liberty:{plan.cell}/{corner}/present",
+                                 result["error"]))
                 say(f"{plan.cell}: FAILED, left out: {result['error']}")
                 continue
             for arc in result["arcs"]:
                 if arc["error"]:
-                    name = f"{kit.name}/{corner}/{plan.cell}/{arc['output']}/{arc['related_pin']}/{arc['timing_type']}/{arc['timing_sense']}"
+                    name = f"imzed:arc:{arc_name(kit.name, corner, plan.cell, SimpleNamespace(**arc))}"
                     left_out.append((name, arc["error"]))
                     say(f"{name}: left out: {arc['error']}")
-            from imzed.library import write_cell
-            path = write_cell(out, kit, corner, plan.cell, kit_library, result, command)
-            say(f"wrote {path}")
+            results[plan.cell] = result
+            write_result(out, kit, corner, kit_library, result, command)
+
+        # check unseen points and leave out every arc that misses
+        left_out += leave_out_misses(out, kit, corner, kit_library, results, pool, command)
 
     report = out / "reports" / f"left_out.{kit.name}.txt"
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text("".join(f"imzed:arc:{name}\t{reason}\n" for name, reason in left_out))
+    report.write_text("".join(f"{name}\t{reason}\n" for name, reason in left_out))
     say(f"{len(left_out)} items left out, listed in {report}")
     return 0
+
+
+def write_result(out: Path, kit, corner: str, kit_library, result: dict, command: str):
+    from imzed.library import write_cell
+
+    results = out / "results" / kit.name / corner
+    results.mkdir(parents=True, exist_ok=True)
+    (results / f"{result['cell']}.json").write_text(json.dumps(result, indent=1))
+    path = write_cell(out, kit, corner, result["cell"], kit_library, result, command)
+    say(f"wrote {path}")
+
+
+def leave_out_misses(out: Path, kit, corner: str, kit_library, results: dict, pool, command: str) -> list:
+    from imzed.liberty.reader import read_kit_liberty
+    from imzed.owncheck import unseen_checks
+
+    libraries = {cell: read_kit_liberty(out / "lib" / kit.name / corner / f"{cell}.lib", [cell]) for cell in results}
+    lines = unseen_checks(kit, corner, list(results), out, pool, libraries)
+    report = out / "reports" / f"unseen.{kit.name}.{corner}.txt"
+    report.write_text("".join(f"{'pass' if passed else 'FAIL'}  {name}  {detail}\n" for name, passed, detail in lines))
+    failed = [(name, detail) for name, passed, detail in lines if not passed]
+    say(f"{kit.name} {corner}: unseen points, {len(lines) - len(failed)} tables pass, {len(failed)} miss ({report})")
+
+    # drop each missing arc from its cell and write the cell again
+    left_out = []
+    for cell, result in results.items():
+        changed = False
+        for arc in result["arcs"]:
+            if arc["error"]:
+                continue
+            name = arc_name(kit.name, corner, cell, SimpleNamespace(**arc))
+            misses = [(line, detail) for line, detail in failed if line == name or line.startswith(name + "/")]
+            if misses:
+                arc["error"] = "unseen points: " + "; ".join(f"{line.rsplit('/', 1)[-1]} {detail}" for line, detail in misses)
+                left_out.append((f"imzed:arc:{name}", arc["error"]))
+                say(f"imzed:arc:{name}: left out: {arc['error']}")
+                changed = True
+        if changed:
+            write_result(out, kit, corner, kit_library, result, command)
+    return left_out
 
 
 def check_command(arguments) -> int:

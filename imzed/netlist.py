@@ -137,8 +137,20 @@ def reorder_ports(text: str, name: str, ports: list[str]) -> str:
     block[:header_lines] = [" ".join([".subckt", header.split()[1], *ports])]
     out = [f"* {name}: Magic extraction of the kit layout, capacitance only"]
     for other in blocks:
-        out.extend(other)
+        out.extend(sorted_capacitors(other))
     return "\n".join(out) + "\n"
+
+
+def sorted_capacitors(block: list[str]) -> list[str]:
+    """Block with its capacitors sorted by nodes and numbered again."""
+    # Magic lists coupling capacitors in a different order on every run, which would change
+    # the deck hash and miss the cache, so they are put in one order here
+    capacitors = [line.split() for line in block if line[:1].upper() == "C"]
+    if any(len(fields) != 4 for fields in capacitors):
+        raise NetlistError(f"{block_name(block)}: a capacitor line is not NAME NODE NODE VALUE")
+    ordered = iter(f"C{number} {' '.join(fields[1:])}"
+                   for number, fields in enumerate(sorted(capacitors, key=lambda fields: fields[1:])))
+    return [next(ordered) if line[:1].upper() == "C" else line for line in block]
 
 
 def find_block(lines: list[str], name: str, source: str) -> list[str]:

@@ -8,7 +8,7 @@ from string import Template
 from imzed.accuracy import check_grid, compare_table
 from imzed.characterise import (DECKS, FIRST_EDGE, TIME_STEP, Conventions, collect, fill, port_nodes, rail,
                                 subckt_ports, template)
-from imzed.flow import configured_cells, plan_corner, say
+from imzed.flow import arc_name, configured_cells, plan_corner, say
 from imzed.kits import get_kit
 from imzed.liberty.reader import read_kit_liberty
 from imzed.measure import RunError, Segment, echo_values
@@ -57,7 +57,7 @@ def unseen_checks(kit, corner, cells, out: Path, pool: Pool, libraries: dict) ->
             lines.append((f"{kit.name}/{corner}/{plan.cell}", False, f"check run failed: {result['error']}"))
             continue
         for arc, measured in zip(plan.arcs, result["arcs"]):
-            name = f"{kit.name}/{corner}/{plan.cell}/{arc.output}/{arc.related_pin}/{arc.timing_type}/{arc.timing_sense}"
+            name = arc_name(kit.name, corner, plan.cell, arc)
             timing = written_timing(libraries[plan.cell].cells[plan.cell], arc)
             if measured["error"]:
                 lines.append((name, False, f"check run failed: {measured['error']}"))
@@ -118,24 +118,37 @@ def capacitance_checks(kit, corner, cells, out: Path, pool: Pool, libraries: dic
             lines.append((f"{kit.name}/{corner}/{cell}/capacitance", False, f"charge run failed: {output}"))
             continue
         segment = Segment(**output["segments"][-1])
-        measured = {}
-        for pin, edge, value in echo_values(segment, "charge"):
-            measured[(pin, edge)] = max(measured.get((pin, edge), 0.0), float(value) / conventions.cap)
+        measured = largest_charge(echo_values(segment, "charge"), conventions.cap)
         written = libraries[cell].cells[cell]
         for name, pin in written.pins.items():
             if pin.direction != "output" or not pin.three_state:
                 continue
             for edge in ("rise", "fall"):
                 item = f"{kit.name}/{corner}/{cell}/{name}/{edge}_capacitance"
-                value = getattr(pin, f"{edge}_capacitance")
-                reference = measured.get((name, edge))
-                if value is None or reference is None or reference <= 0:
-                    lines.append((item, False, f"missing: Liberty {value}, constant-current {reference}"))
-                    continue
-                error = (value - reference) / reference * 100
-                lines.append((item, abs(error) <= CAP_PCT,
-                              f"Liberty {value:.6g}, constant-current {reference:.6g} ({error:+.2f}%, bound {CAP_PCT:g}%)"))
+                passed, detail = compare_capacitance(getattr(pin, f"{edge}_capacitance"), measured.get((name, edge)))
+                lines.append((item, passed, detail))
     return lines
+
+
+def largest_charge(values, cap_unit: float) -> dict:
+    """Largest capacitance per pin and edge over the driver-off states, in library units."""
+    measured = {}
+    for pin, edge, value in values:
+        capacitance = float(value) / cap_unit
+        measured[(pin, edge)] = max(measured.get((pin, edge), capacitance), capacitance)
+    return measured
+
+
+def relative_error(value, reference) -> float:
+    return (value - reference) / reference * 100
+
+
+def compare_capacitance(value, reference, bound_pct: float = CAP_PCT) -> tuple[bool, str]:
+    if value is None or reference is None or not reference > 0:
+        return False, f"missing: Liberty {value}, constant-current {reference}"
+    error = relative_error(value, reference)
+    return (abs(error) <= bound_pct,
+            f"Liberty {value:.6g}, constant-current {reference:.6g} ({error:+.2f}%, bound {bound_pct:g}%)")
 
 
 def run_checks(arguments) -> int:
@@ -150,15 +163,18 @@ def run_checks(arguments) -> int:
             path = out / "lib" / kit.name / corner / f"{cell}.lib"
             libraries[cell] = read_kit_liberty(path, [cell])
         kit_library, _, _ = plan_corner(kit.name, corner, cells, out, grids={}, override=lambda cell, arc: None)
-        lines += unseen_checks(kit, corner, cells, out, pool, libraries)
-        lines += capacitance_checks(kit, corner, cells, out, pool, libraries, kit_library)
+        if arguments.only in (None, "unseen"):
+            lines += unseen_checks(kit, corner, cells, out, pool, libraries)
+        if arguments.only in (None, "capacitance"):
+            lines += capacitance_checks(kit, corner, cells, out, pool, libraries, kit_library)
 
-    report = out / "reports" / f"owncheck.{kit.name}.txt"
+    stem = f"owncheck.{kit.name}" + (f".{arguments.only}" if arguments.only else "")
+    report = out / "reports" / f"{stem}.txt"
     report.parent.mkdir(parents=True, exist_ok=True)
     text = "".join(f"{'pass' if passed else 'FAIL'}  {name}  {detail}\n" for name, passed, detail in lines)
     report.write_text(text)
     print(text, end="")
     failed = sum(1 for _, passed, _ in lines if not passed)
     say(f"own checks: {len(lines) - failed} passed, {failed} failed ({report})")
-    (out / "reports" / f"owncheck.{kit.name}.json").write_text(json.dumps(lines, indent=1))
+    (out / "reports" / f"{stem}.json").write_text(json.dumps(lines, indent=1))
     return 1 if failed or not lines else 0

@@ -95,6 +95,8 @@ def left_out_missing(rows: list[Row], left_out: list[str]) -> list[str]:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m imzed.pending", description="Print the pending list.")
     parser.add_argument("--check", action="store_true", help="fail when a row names an accuracy check")
+    parser.add_argument("--left-out", action="append", default=[], metavar="REPORT",
+                        help="fail when an item of this left-out report has no row")
     parser.add_argument("path", nargs="?", default="signoff/pending")
     args = parser.parse_args(argv)
 
@@ -108,8 +110,24 @@ def main(argv=None) -> int:
     print(f"pending: {len(rows)} rows")
     for row in rows:
         print(f"  {row}")
+    status = 0
+
+    # every item left out of a library needs its row
+    for report in args.left_out:
+        try:
+            lines = Path(report).read_text().splitlines()
+        except OSError as error:
+            print(f"pending: cannot read left-out report {report}: {error.strerror}")
+            return 2
+        items = [line.split("\t")[0] for line in lines if line.strip()]
+        missing = left_out_missing(rows, items)
+        print(f"pending: {len(items)} items left out in {report}, {len(missing)} without a row")
+        for item in missing:
+            print(f"  no row: {item}")
+        if missing:
+            status = 1
     if not args.check:
-        return 0
+        return status
 
     # refuse accuracy checks on the list
     offending = accuracy_rows(rows)
@@ -119,7 +137,7 @@ def main(argv=None) -> int:
             print(f"  {args.path}:{row.line}: {row}")
         return 1
     print("pending: no row names an accuracy check")
-    return 0
+    return status
 
 
 if __name__ == "__main__":

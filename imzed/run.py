@@ -8,6 +8,7 @@ import re
 import subprocess
 import sys
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -86,7 +87,7 @@ def deck_key(deck: Deck) -> str:
 class Pool:
     def __init__(self, root="build", jobs=None, cache=True, progress=print):
         self.root = Path(root)
-        self.jobs = jobs or os.cpu_count() or 1
+        self.jobs = jobs or len(os.sched_getaffinity(0)) or 1
         self.cache = cache
         self.progress = progress
         self.folders = queue.Queue()
@@ -114,12 +115,13 @@ class Pool:
         result = self.cached(key)
         if result is None:
             folder = self.folders.get()
+            start = time.perf_counter()
             try:
                 result = simulate(deck, folder)
             finally:
                 self.folders.put(folder)
             self.store(key, result)
-            how = "simulated"
+            how = f"simulated in {time.perf_counter() - start:.1f} s"
         else:
             how = "from cache"
         with self.lock:

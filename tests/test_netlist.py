@@ -240,3 +240,22 @@ def test_spice_number_units():
     assert spice_number("0.65") == pytest.approx(0.65)
     with pytest.raises(ValueError):
         spice_number("0.65x")
+
+
+@pytest.mark.spice
+def test_extraction_is_repeatable(tmp_path, extracted):
+    cell, path = extracted
+    again = prepare("sky130hd", cell, tmp_path)
+    print(f"extracted {cell} twice")
+    assert again.read_text() == path.read_text()
+
+
+def test_capacitors_sorted_and_numbered():
+    block = [".subckt cell A Z", "X0 Z A VGND VNB nfet", "C7 Z A 0.2f", "C3 A VPB 0.1f", ".ends"]
+    assert netlist.sorted_capacitors(block) == [".subckt cell A Z", "X0 Z A VGND VNB nfet", "C0 A VPB 0.1f",
+                                                "C1 Z A 0.2f", ".ends"]
+
+
+def test_garbled_capacitor_raises():
+    with pytest.raises(NetlistError, match="capacitor line"):
+        netlist.sorted_capacitors([".subckt cell A Z", "C7 Z A", ".ends"])

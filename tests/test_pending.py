@@ -131,3 +131,21 @@ def test_repository_list_passes_check():
     assert (ROOT / "signoff/pending").is_file(), "signoff/pending is missing"
     result = run_pending("--check", "signoff/pending")
     assert result.returncode == 0
+
+
+def test_left_out_report_needs_rows(tmp_path):
+    report = tmp_path / "left_out.txt"
+    report.write_text("imzed:arc:sky130hd/tt/sky130_fd_sc_hd__ebufn_2/Z/TE_B/three_state_disable\tno deck\n")
+    result = run_pending("--left-out", str(report), "tests/cases/pending_good")
+    assert result.returncode == 0
+    assert "1 items left out" in result.stdout and "0 without a row" in result.stdout
+
+    report.write_text("imzed:arc:sky130hd/tt/sky130_fd_sc_hd__einvp_1/Z/TE/three_state_disable\tno deck\n")
+    result = run_pending("--check", "--left-out", str(report), "tests/cases/pending_good")
+    assert result.returncode == 1
+    assert "no row: imzed:arc:sky130hd/tt/sky130_fd_sc_hd__einvp_1" in result.stdout
+
+
+def test_missing_left_out_report_fails(tmp_path):
+    result = run_pending("--left-out", str(tmp_path / "absent.txt"), "tests/cases/pending_good")
+    assert result.returncode == 2

@@ -1,0 +1,228 @@
+Design review status
+====================
+
+The design review of the architecture found thirteen faults (F1 to F13) in the
+plan. The table below gives, for each of them, the failing case, what the
+project did about it and the test or run that covers it. A fault that is not
+built yet names the stage that builds it and the rows of ``signoff/pending``
+that hold it, and CI prints that list on every run. Every figure below was
+measured on sky130hd at the tt corner, the only corner characterised so far.
+
+Faults in the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - F1
+     - The kits index three-state tables by the whole net capacitance, the
+       output's own pin included, while the plan placed that index as the
+       external capacitor. Every three-state table was therefore about 28%
+       slow at its first load column.
+     - high
+     - Fixed. The deck places an external capacitor equal to the index less
+       the pin's own driver-off capacitance of that edge, and an index below
+       that capacitance is refused. The extracted Z pin of ebufn_2 holds
+       5.22 fF rising and 4.77 fF falling, and both exceed the kit's first
+       index of 3.2537 fF. For this reason ``grids/sky130hd.toml`` raises
+       every load below Z's own capacitance to it, so the first load is
+       5.3 fF on ebufn_2 and 2.9 fF on einvp_1. The arcs check of ``signoff``
+       still places the index as the external capacitor, so its delay and
+       slew items on three-state outputs stand in ``signoff/pending`` under
+       ``tool:`` rows. The own unseen-point check (``imzed check``) stands in
+       for them.
+     - ``tests/test_direct_runs.py`` runs the hand-written deck
+       ``tests/cases/ebufn_2_direct.sp`` at a slew of 0.0531329 ns and loads
+       of 5.3 and 10.6732 fF. Its external capacitors are fixed values
+       written into the deck, with the subtraction shown in its comments, so
+       they do not depend on the flow's own arithmetic. It covers the data
+       and enable arcs on both edges with a bound of 3%, and the largest
+       error measured is 1.6%. The same deck
+       with the full index as the external capacitor misses the A to Z
+       delays by +30.3% and +10.8%, and the test requires that miss. The
+       errors are printed by ``python -m pytest -s tests/test_direct_runs.py``.
+       The reference check of ``signoff`` gives
+       ``kit_median_error_tt_extracted_pct`` = 9.607 (from
+       ``signoff run signoff/sky130hd.toml``).
+   * - F2
+     - A fixed 10 kΩ pull resistor can hold an enabled output well away from
+       its rail, so the disable measure times a level that is no logic level.
+       With 1 kΩ the output never crosses and the whole cell is lost.
+     - high
+     - The resistor will be chosen for each cell and corner from a DC
+       operating point, and a failed measure will fail only its own arc, as
+       the architecture plan, section Conventions, describes.
+     - Not built yet. The disable arcs stage, which follows the first
+       characteriser of Release 1, builds it. The ``imzed:arc:`` rows of the
+       ``three_state_disable`` arcs and
+       ``imzed:planted:overpowering-resistor`` hold it.
+   * - F3
+     - OpenSTA's ``read_sdf`` annotates only the first and last value of a
+       triple. A writer that puts the wrong corner in the typical slot still
+       passes the read-back.
+     - high
+     - The project's own reader will compare every slot with ``report_dcalc``
+       on the Liberty of that slot's corner. OpenSTA will read the file once,
+       with ff as minimum and ss as maximum.
+     - Not built yet (Release 2, SDF). Held by ``imzed:sdf:slot-check`` and
+       ``imzed:fault:sdf-typical-from-fast``.
+   * - F4
+     - OpenSTA ignores a bus SPEF that holds capacitance without resistance
+       and gives no warning. A SPEF with resistance adds its capacitance on
+       top of the pins, so the writer and ``report_dcalc`` disagreed by 59% to
+       67%.
+     - high
+     - The bus wire capacitance will be set with ``set_load`` in the SDC. The
+       writer will add every pin on the net to it, the driver's own pin
+       included, as OpenSTA does.
+     - Not built yet (Release 2, SDF). Held by ``imzed:sdf:writer`` and
+       ``imzed:sdf:slot-check``.
+   * - F5
+     - ``write_path_spice`` needs a subcircuit for every X card, the kit's
+       device subcircuits included, and those exist only inside the model
+       library. No path deck could be written.
+     - high
+     - The subcircuit file will be assembled at run time in ``build/`` with
+       the device wrappers of the corner's model section. Release 2 will
+       prove this on one path first.
+     - Not built yet (Release 2, SDF). Held by ``imzed:sdf:path-playback``.
+   * - F6
+     - The path decks contain only the input pins beside the path. The 14 fF
+       of the disabled drivers on the bus was missing (about 190 ps on a
+       250 ps stage), and nothing held the bus at the other rail before an
+       enable edge.
+     - high
+     - Each path deck will be completed with the other bus drivers, disabled,
+       and a switch that holds the bus at the other rail until 100 ps before
+       an enable edge.
+     - Not built yet (Release 2, SDF). Held by ``imzed:sdf:path-playback``,
+       with a bound of 10% per path.
+   * - F7
+     - Refining the grids tests about 120 midpoints per 7x7 table, so the
+       69 arc-corners of Release 1 took about 61 minutes on two cores, more
+       than the 60 minutes that CI is allowed.
+     - high
+     - Built. ``imzed refine`` runs outside CI and commits its grids in
+       ``grids/sky130hd.toml``, and CI measures on the committed grids without
+       searching. At tt it took 4 minutes on two cell decks and added no
+       index value to ebufn_2, 4 to einvp_1's A to Z table (two passes) and
+       5 to its TE to Z table (three passes).
+     - ``tests/test_refine.py`` tests the choice of midpoints on tables whose
+       corners all differ, cases just past 5% and 2 ps, and a table that
+       still misses after three passes, which is left out. The CI wall time
+       is recorded in the closing note of each stage.
+   * - F8
+     - A transient on the pin with the driver on measures contention current
+       (ebufn_2 at tt gave -127 fF to +384 fF depending on A). The finding
+       about driver-on capacitance either never fired or followed the ramp
+       speed.
+     - high
+     - Partly built. The driver-off charge is integrated until the node
+       settles. The driver-on figure will come from an AC analysis at each
+       held level.
+     - Not built yet for the driver-on figure, which the audit stage of
+       Release 1 builds. Held by ``imzed:audit:driver-on-capacitance`` and
+       ``imzed:planted:driver-on-kit-capacitance``.
+   * - F9
+     - A single AC figure cannot tell a pin's rise and fall capacitance from
+       the same pair swapped, because both values can lie within 30% of it.
+     - medium
+     - Built. ``imzed check --only capacitance`` measures each edge a second
+       way, with a constant current of 20 µA charging the pin, and requires
+       agreement within 10%. On ebufn_2 Z the constant-current values are
+       5.148 fF rising and 4.610 fF falling against 5.223 and 4.766 fF in the
+       written Liberty (+1.45% and +3.39%). A swap puts the fall edge off by
+       +13.3%, so it is caught. The figures come from
+       ``imzed check --kit sky130hd --corner tt --only capacitance``.
+     - The ``[[fault]]`` ``swapped_pin_capacitance`` in
+       ``signoff/sky130hd.toml`` applies
+       ``tests/faults/swap_pin_capacitance.patch``, and the check must then
+       fail on ebufn_2 Z. On einvp_1 Z (2.879 and 2.704 fF written, 2.823 and
+       2.836 fF by constant current) the two methods disagree by more than
+       the rise and fall values differ. A swap there moves the edges by only
+       -4.2% and +1.5%, and no 10% bound can catch it. This is a listed miss,
+       kept as an xfail test in ``tests/test_owncheck.py``.
+   * - F10
+     - The kit's ``.spiceinit`` and the project's one-thread setting were
+       planned as two files of the same name, so SG13G2 would either lose its
+       OSDI models or run two threads. The cache key also left
+       ``.spiceinit`` out.
+     - medium
+     - Built for sky130. Each run folder holds one ``.spiceinit`` with the
+       kit's lines and ``set num_threads=1``, and its content is part of the
+       cache key. SG13G2 is not built yet.
+     - ``tests/test_run.py`` requires a cache miss after the ``.spiceinit``
+       or the netlist changes. SG13G2 is held by ``imzed:kit:ihp-sg13g2``,
+       the SG13G2 stage of Release 1.
+   * - F11
+     - Later work and kept misses leave rows on the pending list for good,
+       so the list never empties and no release can be cut.
+     - medium
+     - None, as the design review of the architecture also concludes. The
+       rule is the specification's, and the releases of the architecture
+       plan, section Pending list, are stages of work.
+     - No test is needed. CI prints the pending list on every run, and no
+       version is tagged while it holds a row.
+   * - F12
+     - The hd and hdll twins were to be compared at each kit's middle grid
+       point, but the two grids differ (10.67 fF against 9.49 fF at tt). Part
+       of the rise difference (5.8%) was load mismatch.
+     - medium
+     - Both twins will also run on one common grid (hd slews, external loads
+       cut at hdll's largest) and be compared at equal slew and external
+       load.
+     - Not built yet (Release 3). Held by ``imzed:twin:sky130hdll``.
+   * - F13
+     - The kit median on ebufn_2 A to Z at tt came to 10.5% on the extracted
+       netlist, above the 10% bound.
+     - high
+     - Fixed by F1, because that sweep placed the index as the external
+       capacitor.
+     - The reference check of ``signoff`` gives
+       ``kit_median_error_tt_extracted_pct`` = 9.607 on ebufn_2 and einvp_1
+       at tt, within the 10% bound (from
+       ``signoff run signoff/sky130hd.toml``).
+
+Second review
+-------------
+
+A second review of the plan raised four more cases. You can find each one
+either in the tests named below or on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - case
+     - status
+     - what was done or which pending row holds it
+   * - 1\. The unseen points repeat the acceptance test of the refinement.
+     - fixed
+     - The own unseen-point check tests one half and three quarters of every
+       interval on a linear scale, in each axis and in both
+       (``check_points`` in ``imzed/accuracy.py``). These points never fall
+       on a geometric midpoint, which lies below the linear half of every
+       interval and is where ``imzed refine`` tests.
+       ``tests/test_accuracy.py`` covers the check points.
+   * - 2\. The data and enable tables have no second simulation.
+     - fixed for sky130, pending for SG13G2
+     - ``tests/test_direct_runs.py`` runs one point per edge at the smallest
+       and at the second load, as described under F1. SG13G2 is held by
+       ``imzed:direct:ihp-sg13g2``.
+   * - 3\. The audit loses arcs that were left out of a library.
+     - not built yet
+     - Held by ``imzed:audit:left-out-rows``. Findings rows of left-out arcs
+       will be filled from the cached measurements and the kit's Liberty and
+       marked "not in library" with the reason and the measured error.
+   * - 4\. The SDF minimum is taken from the slowest driver's slew.
+     - not built yet
+     - Held by ``imzed:sdf:driver-slews``. The first value will use the
+       smallest slew over the net's drivers, the last value the largest, and
+       the typical value a stated one. Each will be checked against OpenSTA's
+       own minimum and maximum slews.

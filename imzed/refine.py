@@ -1,0 +1,166 @@
+"""Grid refinement."""
+
+import math
+import tomllib
+from pathlib import Path
+from types import SimpleNamespace
+
+from imzed.accuracy import allowed_error
+from imzed.characterise import TIMED, Conventions, collect
+from imzed.flow import arc_name, configured_cells, plan_corner, say
+from imzed.grid import toml_value
+from imzed.interp import interpolate
+from imzed.kits import get_kit
+from imzed.run import Pool
+
+PASSES = 3
+PCT = 5.0
+PS = 2.0
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+FIELDS = ("cell", "corner", "output", "related_pin", "timing_type", "note", "misses", "index_1", "index_2")
+
+
+def midpoints(index) -> list[float]:
+    """Geometric midpoint of every interval."""
+    axis = [float(value) for value in index]
+    if any(not (math.isfinite(value) and value > 0) for value in axis):
+        raise ValueError(f"index {axis} must hold finite positive values for geometric midpoints")
+    if any(not high > low for low, high in zip(axis, axis[1:])):
+        raise ValueError(f"index {axis} is not strictly increasing")
+    return [round(math.sqrt(low * high), 7) for low, high in zip(axis, axis[1:])]
+
+
+def trial_grid(index_1, index_2) -> tuple[list[float], list[float]]:
+    return sorted(set(index_1) | set(midpoints(index_1))), sorted(set(index_2) | set(midpoints(index_2)))
+
+
+def choose(index_1, index_2, fine_1, fine_2, tables: dict, pct=PCT, ps=PS, time_unit_s=1e-9):
+    """Midpoints to add, from tables measured on the grid and its midpoints.
+
+    Returns the slews and loads to add and the misses found, each miss as
+    (table, slew, load, table value, reference)."""
+    rows = [fine_1.index(value) for value in index_1]
+    columns = [fine_2.index(value) for value in index_2]
+    middle_1, middle_2 = midpoints(index_1), midpoints(index_2)
+    points = ([(slew, load) for slew in middle_1 for load in index_2]
+              + [(slew, load) for slew in index_1 for load in middle_2]
+              + [(slew, load) for slew in middle_1 for load in middle_2])
+    misses = []
+    for name in TABLES:
+        if name not in tables:
+            raise ValueError(f"table {name} was not measured")
+        fine = tables[name]
+        coarse = [[fine[row][column] for column in columns] for row in rows]
+        for slew, load in points:
+            reference = fine[fine_1.index(slew)][fine_2.index(load)]
+            if reference is None or not math.isfinite(reference):
+                raise ValueError(f"{name} has no value at slew {slew} load {load}")
+            value = interpolate(index_1, index_2, coarse, slew, load)
+            if abs(value - reference) > allowed_error(reference, pct, ps, time_unit_s):
+                misses.append((name, slew, load, value, reference))
+
+    # a miss between grid lines adds its own axis; a miss in the middle of a cell adds
+    # both of its coordinates only where no miss on a grid line explains it already
+    slews = {slew for _, slew, load, _, _ in misses if slew in middle_1 and load in index_2}
+    loads = {load for _, slew, load, _, _ in misses if load in middle_2 and slew in index_1}
+    for _, slew, load, _, _ in misses:
+        if slew in middle_1 and load in middle_2 and slew not in slews and load not in loads:
+            slews.add(slew)
+            loads.add(load)
+    return sorted(slews), sorted(loads), misses
+
+
+def worst(misses, time_unit_s=1e-9) -> str:
+    name, slew, load, value, reference = max(misses, key=lambda miss: abs(miss[3] - miss[4]) / abs(miss[4]))
+    return (f"{name} {100 * (value - reference) / abs(reference):+.2f}% ({(value - reference) * time_unit_s / 1e-12:+.3f} ps) "
+            f"at slew {slew:g} load {load:g}")
+
+
+def refine_step(table: dict, number: int, fine_1, fine_2, measured: dict, time_unit_s=1e-9):
+    """One pass on one table: add the midpoints that missed. Returns (done, values added, message)."""
+    slews, loads, misses = choose(table["index_1"], table["index_2"], fine_1, fine_2, measured, time_unit_s=time_unit_s)
+    if not misses:
+        table.pop("misses", None)
+        return True, 0, f"pass {number}, every midpoint within {PCT:g}% or {PS:g} ps"
+    table["index_1"] = sorted(set(table["index_1"]) | set(slews))
+    table["index_2"] = sorted(set(table["index_2"]) | set(loads))
+    table["misses"] = f"after pass {number}: {len(misses)} midpoints missed, worst {worst(misses, time_unit_s)}"
+    return False, len(slews) + len(loads), f"pass {number}, {len(misses)} midpoints missed, worst " \
+        f"{worst(misses, time_unit_s)}; adding {len(slews)} slews and {len(loads)} loads"
+
+
+def finish(table: dict, added: int, still_open: bool):
+    base = table["note"].split("; refine")[0]
+    table["note"] = f"{base}; refine added {added} index values"
+    if still_open:
+        table["misses"] = f"still misses after {PASSES} passes, {table['misses']}"
+
+
+def read_grids(path: Path) -> tuple[list[str], list[dict]]:
+    text = path.read_text()
+    header = [line for line in text.splitlines() if line.startswith("#")]
+    return header, tomllib.loads(text).get("table", [])
+
+
+def write_grids(path: Path, header: list[str], tables: list[dict]):
+    lines = header + [""]
+    for table in tables:
+        lines += ["[[table]]"] + [f"{name} = {toml_value(table[name])}" for name in FIELDS if name in table] + [""]
+    path.write_text("\n".join(lines))
+
+
+def refine_command(arguments) -> int:
+    kit = get_kit(arguments.kit)
+    out = Path(arguments.out)
+    cells = [kit.full_name(cell) for cell in (arguments.cell or configured_cells(kit.name))]
+    pool = Pool(root=out, jobs=arguments.jobs)
+    path = Path("grids") / f"{kit.name}.toml"
+    header, tables = read_grids(path)
+    command = f"imzed refine --kit {kit.name} " + " ".join(f"--corner {corner}" for corner in arguments.corner)
+    by_key = {(table["cell"], table["corner"], table["output"], table["related_pin"], table["timing_type"]): table
+              for table in tables}
+
+    for corner in arguments.corner:
+        open_keys = {key for key in by_key if key[0] in cells and key[1] == corner and key[4] in TIMED}
+        added = {key: 0 for key in open_keys}
+        for number in range(1, PASSES + 1):
+            def override(cell, arc):
+                key = (cell, corner, arc.output, arc.related_pin, arc.timing_type)
+                if key not in open_keys:
+                    return None
+                return trial_grid(by_key[key]["index_1"], by_key[key]["index_2"])
+
+            kit_library, plans, _ = plan_corner(kit.name, corner, cells, out / "refine", grids={}, override=override)
+            plans = [plan for plan in plans if plan.arcs]
+            if not plans:
+                break
+            say(f"{kit.name} {corner}: pass {number}, {sum(len(plan.arcs) for plan in plans)} arcs")
+            outputs = pool.run([plan.deck for plan in plans])
+            conventions = Conventions.from_library(kit_library, kit.corner(corner).vdd)
+            for plan, output in zip(plans, outputs):
+                result = collect(plan, conventions, output)
+                if result["error"]:
+                    say(f"{plan.cell}: refinement run failed: {result['error']}")
+                    return 1
+                for arc in result["arcs"]:
+                    key = (plan.cell, corner, arc["output"], arc["related_pin"], arc["timing_type"])
+                    name = arc_name(kit.name, corner, plan.cell, SimpleNamespace(**arc))
+                    if arc["error"]:
+                        say(f"{name}: refinement run failed: {arc['error']}")
+                        return 1
+                    done, count, message = refine_step(by_key[key], number, arc["index_1"], arc["index_2"],
+                                                       arc["tables"], conventions.time)
+                    added[key] += count
+                    if done:
+                        open_keys.discard(key)
+                    say(f"{name}: {message}")
+
+        # record what refinement did to each table
+        for key in added:
+            finish(by_key[key], added[key], key in open_keys)
+
+    header = [line for line in header if not line.startswith("# Refined by")]
+    header.insert(1, f"# Refined by `{command}`: geometric midpoints, {PASSES} passes at most, {PCT:g}% or {PS:g} ps.")
+    write_grids(path, header, tables)
+    say(f"wrote {path}")
+    return 0

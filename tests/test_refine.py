@@ -1,0 +1,149 @@
+"""Grid refinement choice."""
+
+import math
+from pathlib import Path
+
+import pytest
+
+from imzed.refine import PASSES, TABLES, choose, finish, midpoints, refine_step, trial_grid
+
+INDEX_1 = [0.01, 0.04, 0.16]
+INDEX_2 = [0.001, 0.004, 0.016]
+
+
+def measure(function, index_1, index_2):
+    """Tables of every kind on the grid and its midpoints, from a function of slew and load."""
+    fine_1, fine_2 = trial_grid(index_1, index_2)
+    table = [[function(slew, load) for load in fine_2] for slew in fine_1]
+    return fine_1, fine_2, {name: table for name in TABLES}
+
+
+def plane(slew, load):
+    # every corner differs and bilinear interpolation is exact
+    return 0.1 + 0.5 * slew + 20 * load + 40 * slew * load
+
+
+def test_midpoints_are_geometric():
+    assert midpoints([0.01, 0.04, 0.16]) == [0.02, 0.08]
+
+
+@pytest.mark.parametrize("index", [[0.0, 0.1], [-0.1, 0.1], [0.1, 0.1], [0.2, 0.1], [0.1, float("nan")]])
+def test_midpoints_refuse_bad_index(index):
+    with pytest.raises(ValueError):
+        midpoints(index)
+
+
+def test_bilinear_table_needs_no_points():
+    fine_1, fine_2, tables = measure(plane, INDEX_1, INDEX_2)
+    slews, loads, misses = choose(INDEX_1, INDEX_2, fine_1, fine_2, tables)
+    print("misses:", misses)
+    assert (slews, loads, misses) == ([], [], [])
+
+
+def bump(where, axis, size):
+    """Plane with a bump of the given size at one midpoint of one axis."""
+    def function(slew, load):
+        value = plane(slew, load)
+        if (slew if axis == 1 else load) == where:
+            value += size(value)
+        return value
+    return function
+
+
+@pytest.mark.parametrize("axis, where", [(1, 0.02), (1, 0.08), (2, 0.002), (2, 0.008)])
+def test_bump_adds_its_midpoint_in_either_axis(axis, where):
+    fine_1, fine_2, tables = measure(bump(where, axis, lambda value: 0.2 * value), INDEX_1, INDEX_2)
+    slews, loads, misses = choose(INDEX_1, INDEX_2, fine_1, fine_2, tables)
+    print(axis, where, "adds", slews, loads)
+    assert (slews, loads) == (([where], []) if axis == 1 else ([], [where]))
+    assert len(misses) == len(TABLES) * (len(INDEX_2 if axis == 1 else INDEX_1) + 2)
+
+
+@pytest.mark.parametrize("share, missed", [(0.0501, True), (0.0499, False)])
+def test_just_past_five_percent(share, missed):
+    # values near 0.1 ns, so 5% is 5 ps and above the 2 ps floor; the table reads low by the share
+    function = bump(0.08, 1, lambda value: value * share / (1 - share))
+    fine_1, fine_2, tables = measure(function, INDEX_1, INDEX_2)
+    slews, _, _ = choose(INDEX_1, INDEX_2, fine_1, fine_2, tables)
+    assert (slews == [0.08]) is missed
+
+
+@pytest.mark.parametrize("picoseconds, missed", [(2.01, True), (1.99, False)])
+def test_just_past_two_picoseconds(picoseconds, missed):
+    # values near 10 ps, where 5% is 0.5 ps and 2 ps is the bound
+    def function(slew, load):
+        value = 0.01 + 0.001 * slew + 0.01 * load
+        return value + picoseconds * 1e-3 if slew == 0.02 else value
+    fine_1, fine_2, tables = measure(function, INDEX_1, INDEX_2)
+    slews, _, _ = choose(INDEX_1, INDEX_2, fine_1, fine_2, tables)
+    assert (slews == [0.02]) is missed
+
+
+def test_missing_table_or_value_fails():
+    fine_1, fine_2, tables = measure(plane, INDEX_1, INDEX_2)
+    with pytest.raises(ValueError, match="was not measured"):
+        choose(INDEX_1, INDEX_2, fine_1, fine_2, {name: tables[name] for name in TABLES[:3]})
+    broken = [row[:] for row in tables["cell_rise"]]
+    broken[1][0] = float("nan")
+    with pytest.raises(ValueError, match="no value"):
+        choose(INDEX_1, INDEX_2, fine_1, fine_2, {**tables, "cell_rise": broken})
+
+
+def run_passes(function):
+    table = dict(note="kit index", index_1=list(INDEX_1), index_2=list(INDEX_2))
+    added, done = 0, False
+    for number in range(1, PASSES + 1):
+        fine_1, fine_2, tables = measure(function, table["index_1"], table["index_2"])
+        done, count, message = refine_step(table, number, fine_1, fine_2, tables)
+        print(message)
+        added += count
+        if done:
+            break
+    finish(table, added, not done)
+    return table
+
+
+def test_curve_converges_within_three_passes():
+    table = run_passes(lambda slew, load: 0.02 + 2 * math.sqrt(slew) + 10 * load)
+    print(table)
+    assert "misses" not in table
+    assert table["note"].startswith("kit index; refine added")
+    assert len(table["index_1"]) > len(INDEX_1)
+
+
+def test_step_still_misses_after_three_passes():
+    # a step between two grid slews is never resolved by midpoints
+    table = run_passes(lambda slew, load: 0.1 + (0.1 if slew > 0.05 else 0.0) + 10 * load)
+    print(table)
+    assert table["misses"].startswith(f"still misses after {PASSES} passes")
+
+
+def test_miss_inside_a_cell_adds_both_coordinates():
+    def function(slew, load):
+        return plane(slew, load) + (0.05 if (slew, load) == (0.08, 0.008) else 0.0)
+    fine_1, fine_2, tables = measure(function, INDEX_1, INDEX_2)
+    slews, loads, _ = choose(INDEX_1, INDEX_2, fine_1, fine_2, tables)
+    assert (slews, loads) == ([0.08], [0.008])
+
+
+@pytest.mark.spice
+def test_table_still_missing_is_left_out(tmp_path, monkeypatch):
+    from imzed.flow import committed_grids, plan_corner
+    from imzed.refine import read_grids, write_grids
+
+    # copy the committed grids and mark one table as still missing
+    root = Path(__file__).resolve().parent.parent
+    header, tables = read_grids(root / "grids" / "sky130hd.toml")
+    for table in tables:
+        if (table["cell"], table["related_pin"], table["timing_type"]) == ("sky130_fd_sc_hd__ebufn_2", "A", "combinational"):
+            table["misses"] = "still misses after 3 passes, after pass 3: 1 midpoints missed, worst cell_rise +9.00%"
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "grids").mkdir()
+    write_grids(tmp_path / "grids" / "sky130hd.toml", header, tables)
+
+    _, plans, skipped = plan_corner("sky130hd", "tt", ["sky130_fd_sc_hd__ebufn_2"], tmp_path / "build",
+                                    grids=committed_grids("sky130hd"))
+    print("skipped:", skipped)
+    assert [arc.related_pin for arc in plans[0].arcs] == ["TE_B"]
+    assert any(name.endswith("/Z/A/combinational/positive_unate") and "still misses" in reason
+               for name, reason in skipped)
