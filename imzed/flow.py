@@ -137,19 +137,22 @@ def leave_out_misses(out: Path, kit, corner: str, kit_library, results: dict, po
     libraries = {cell: read_kit_liberty(out / "lib" / kit.name / corner / f"{cell}.lib", [cell]) for cell in results}
     lines = unseen_checks(kit, corner, list(results), out, pool, libraries)
     report = out / "reports" / f"unseen.{kit.name}.{corner}.txt"
+    report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text("".join(f"{'pass' if passed else 'FAIL'}  {name}  {detail}\n" for name, passed, detail in lines))
     failed = [(name, detail) for name, passed, detail in lines if not passed]
     say(f"{kit.name} {corner}: unseen points, {len(lines) - len(failed)} tables pass, {len(failed)} miss ({report})")
 
     # drop each missing arc from its cell and write the cell again
     left_out = []
+    attributed = set()
     for cell, result in results.items():
         changed = False
         for arc in result["arcs"]:
             if arc["error"]:
                 continue
             name = arc_name(kit.name, corner, cell, SimpleNamespace(**arc))
-            misses = [(line, detail) for line, detail in failed if line == name or line.startswith(name + "/")]
+            misses = arc_misses(name, f"{kit.name}/{corner}/{cell}", failed)
+            attributed.update(line for line, _ in misses)
             if misses:
                 arc["error"] = "unseen points: " + "; ".join(f"{line.rsplit('/', 1)[-1]} {detail}" for line, detail in misses)
                 left_out.append((f"imzed:arc:{name}", arc["error"]))
@@ -157,7 +160,22 @@ def leave_out_misses(out: Path, kit, corner: str, kit_library, results: dict, po
                 changed = True
         if changed:
             write_result(out, kit, corner, kit_library, result, command)
+
+    # a failure that names no written arc has no row, so the pending check fails on it
+    left_out += [(f"imzed:check:{line}", detail) for line, detail in failed if line not in attributed]
     return left_out
+
+
+def arc_misses(name: str, cell_name: str, failed: list) -> list:
+    """Failed check lines that belong to one arc: its own, its tables' and its cell's."""
+    from imzed.owncheck import TABLES
+
+    found = []
+    for line, detail in failed:
+        parent, _, last = line.rpartition("/")
+        if line in (name, cell_name) or (parent == name and last in TABLES):
+            found.append((line, detail))
+    return found
 
 
 def check_command(arguments) -> int:

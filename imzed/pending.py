@@ -7,7 +7,7 @@ from fnmatch import fnmatchcase
 from pathlib import Path
 
 PROJECT = "imzed"
-ACCURACY_AREAS = ("unseen", "paths", "median", "accuracy", "slots")
+ACCURACY_AREAS = ("unseen", "paths", "median", "accuracy", "slots", "check")
 
 
 class PendingError(Exception):

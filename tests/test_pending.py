@@ -61,6 +61,7 @@ def test_list_is_printed_without_check():
     "imzed:median:sg13g2/ss  median over the bound",
     "imzed:accuracy:disable  hand deck differs",
     "imzed:slots:bus  0Z slot off",
+    "imzed:check:sky130hd/tt/sky130_fd_sc_hd__ebufn_2  check run failed",
     "*:reference  medians not yet measured",
     "sg13g2:reference:ss  tool: median read too high",
     "sky130hd:arcs:sky130_fd_sc_hd__inv_1/Y  delay off between points",
