@@ -78,6 +78,24 @@ Each table starts on the kit's own index values for its arc, with the loads belo
 
 `imzed characterise` runs the unseen-point check before it finishes. An arc whose table misses it is left out of the written library and listed in `build/reports/left_out.sky130hd.txt` with its measured error, and every such item must have a row in `signoff/pending`. The linear points never coincide with the geometric midpoints that grid refinement tests, so the check does not repeat the refinement's own acceptance test.
 
+## Performance
+
+The figures come from one `.ci/run` on a fresh clone with an empty HOME and an empty cache, limited to two cores with `taskset -c 0,1`. Each ngspice process runs one cell at one corner on one thread, so its time is the core time.
+
+| step | time |
+|---|---|
+| `make test` | 16 s |
+| characterisation deck of ebufn_2 (2 arcs on 7x6, pin capacitance, model loading) | 54.7 s, about 27 s per arc |
+| characterisation deck of einvp_1 (2 arcs on 9x9 and 10x9) | 54.2 s, about 27 s per arc |
+| unseen-point deck of ebufn_2 | 397 s |
+| unseen-point deck of einvp_1 | 504 s |
+| `imzed characterise --kit sky130hd --corner tt` in all | 563 s |
+| `imzed check --kit sky130hd --corner tt` after it (constant-current runs only) | 7 s |
+| `signoff run signoff/sky130hd.toml`, one fault included | 10 s |
+| `.ci/run` in all | 597 s |
+
+The unseen-point decks cost seven to nine times their characterisation deck, because they measure every table at one half and three quarters of each interval as well as on the grid. `imzed refine --kit sky130hd --corner tt` is not run in CI. Its decks took 158.8 s (ebufn_2) and 94.5 s (einvp_1) in the first pass, and 156.0 s and 79.4 s for einvp_1 alone in the second and third.
+
 ## Pending list
 
 `signoff/pending` holds a row for every figure not yet met and every part of the plan not yet built. `signoff` reads the rows keyed `sky130hd:CHECK:ITEM`, and the rows keyed `imzed:AREA:ITEM` are the project's own. A row never names an accuracy check (kit median, unseen points, timed paths): `python3 -m imzed.pending --check` fails on such a row, and CI prints the whole list.
