@@ -48,20 +48,26 @@ Faults in the plan
        delays by +30.3% and +10.8%, and the test requires that miss. The
        errors are printed by ``python -m pytest -s tests/test_direct_runs.py``.
        The reference check of ``signoff`` gives
-       ``kit_median_error_tt_extracted_pct`` = 9.607 (from
+       ``kit_median_error_tt_extracted_pct`` = 9.501 (from
        ``signoff run signoff/sky130hd.toml``).
    * - F2
      - A fixed 10 kΩ pull resistor can hold an enabled output well away from
        its rail, so the disable measure times a level that is no logic level.
        With 1 kΩ the output never crosses and the whole cell is lost.
      - high
-     - The resistor will be chosen for each cell and corner from a DC
-       operating point, and a failed measure will fail only its own arc, as
-       the architecture plan, section Conventions, describes.
-     - Not built yet. The disable arcs stage, which follows the first
-       characteriser of Release 1, builds it. The ``imzed:arc:`` rows of the
-       ``three_state_disable`` arcs and
-       ``imzed:planted:overpowering-resistor`` hold it.
+     - Built. The resistor is chosen for each cell and corner from a DC
+       operating point, as the smallest of the 1, 2, 5 series that keeps the
+       enabled output within 10% of VDD of its rail at both levels. At tt
+       this gives 50 kΩ for ebufn_2 (driven levels 0.050 V and 1.646 V) and
+       100 kΩ for einvp_1 (0.050 V and 1.651 V). A run whose output sits
+       further than 10% of VDD from its rail before the edge is refused, and
+       a failed measure fails only its own arc.
+     - ``tests/test_pull.py`` tests the choice just past 10% on either level
+       and with the worst state in either order, and plants a 100 Ω
+       resistor on ebufn_2 in ngspice, which must be refused (it holds the
+       driven 0 at 1.765 V). ``tests/test_disable_direct.py`` compares one
+       disable point per edge with a hand-written deck. The convention is
+       studied in ``doc/disable_convention.rst``.
    * - F3
      - OpenSTA's ``read_sdf`` annotates only the first and last value of a
        triple. A writer that puts the wrong corner in the typical slot still
@@ -182,12 +188,53 @@ Faults in the plan
      - The kit median on ebufn_2 A to Z at tt came to 10.5% on the extracted
        netlist, above the 10% bound.
      - high
-     - Fixed by F1, because that sweep placed the index as the external
-       capacitor.
+     - Partly fixed by F1. The corner median passes, but ebufn_2 on its own
+       does not. Its extracted Z pin holds 5.22 fF rising and 4.77 fF
+       falling, against 2.754 fF in the kit's Liberty, so at equal index its
+       runs carry about 2.5 fF less external load than the kit's. The kit's
+       rising tables are also 9% to 10% slower than the runs at the largest
+       load, where the pin capacitance hardly matters.
      - The reference check of ``signoff`` gives
-       ``kit_median_error_tt_extracted_pct`` = 9.607 on ebufn_2 and einvp_1
-       at tt, within the 10% bound (from
-       ``signoff run signoff/sky130hd.toml``).
+       ``kit_median_error_tt_extracted_pct`` = 9.501 over 1020 entries of
+       both cells at tt, within the 10% bound (``signoff run
+       signoff/sky130hd.toml`` in ``.ci/run``). Its
+       ``models/reference.tt.csv`` gives a median of 11.60% over ebufn_2's
+       336 entries (10.91% on A to Z alone) and 8.64% over einvp_1's 684.
+
+Planted faults
+--------------
+
+Each fault below is a ``[[fault]]`` entry in ``signoff/sky130hd.toml``.
+``signoff run signoff/sky130hd.toml`` plants it in a copy of the project and
+its build, and the run fails unless the named check or test fails on that
+copy. ``.ci/run`` runs all three.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - fault
+     - how it is planted
+     - what must fail, and what was seen
+   * - ``swapped_pin_capacitance``
+     - ``tests/faults/swap_pin_capacitance.patch`` writes the rise and fall
+       capacitance of every three-state pin swapped.
+     - ``imzed check --only capacitance`` on ebufn_2 Z, whose fall edge
+       moves to +13.29% against the constant-current value.
+   * - ``inverted_enable_polarity``
+     - ``tests/faults/invert_enable_polarity.patch`` takes the three_state
+       expression as the enable condition in ``imzed/arcs.py``, so TE_B of
+       ebufn_2 becomes active high.
+     - ``tests/test_arcs.py::test_ebufn_2``, on the timing senses of the TE_B
+       arcs. ``signoff`` logic cannot see this fault, because the Liberty
+       function and three_state are copied from the kit unchanged.
+   * - ``doubled_pullup_length``
+     - ``tests/faults/double_pullup_length.py`` doubles the length of the two
+       pfets on Z in ``build/extracted/sky130_fd_sc_hd__ebufn_2.spice`` after
+       characterisation.
+     - ``signoff`` arcs on ``sky130_fd_sc_hd__ebufn_2/tt/delay/A-Z/rise``.
+       At slew 23.05 ps and 128.2 fF the table gives 1060 ps and ngspice
+       1747 ps on the planted netlist (1103 ps on the real one).
 
 Second review
 -------------

@@ -37,6 +37,13 @@ def main(argv=None):
     refine.add_argument("--jobs", type=int)
     refine.add_argument("--out", default="build")
 
+    study = commands.add_parser("study", help="compare disable conventions at the kit's grid points")
+    study.add_argument("--kit", required=True)
+    study.add_argument("--corner", action="append", required=True)
+    study.add_argument("--cell", action="append")
+    study.add_argument("--jobs", type=int)
+    study.add_argument("--out", default="build")
+
     arguments = parser.parse_args(argv)
     if arguments.command == "characterise":
         from imzed.flow import characterise_command
@@ -47,6 +54,9 @@ def main(argv=None):
     if arguments.command == "refine":
         from imzed.refine import refine_command
         return refine_command(arguments)
+    if arguments.command == "study":
+        from imzed.study import study_command
+        return study_command(arguments)
     if arguments.command == "check":
         from imzed.flow import check_command
         return check_command(arguments)

@@ -11,7 +11,8 @@ from imzed.measure import Segment, echo_values
 from imzed.run import Deck
 
 DECKS = Path(__file__).parent / "decks"
-TIMED = ("combinational", "three_state_enable")
+TIMED = ("combinational", "three_state_enable", "three_state_disable")
+DISABLE_MOVE = 0.1
 TIME_STEP = "5p"
 PIN_STEP = "20p"
 FIRST_EDGE = 0.2e-9
@@ -118,6 +119,7 @@ class Plan:
     slews: list = field(default_factory=list)
     deck: Deck | None = None
     three_state_pins: dict = field(default_factory=dict)
+    pulls: dict = field(default_factory=dict)
 
 
 def rail(level: int) -> str:
@@ -149,14 +151,14 @@ def settle_time(kit_cell, conventions: Conventions) -> float:
     return max(1e-9, 2 * longest * conventions.time)
 
 
-def plan_cell(kit_name, corner_name, cell, kit_library, arcs, grids, netlist: Path) -> Plan:
+def plan_cell(kit_name, corner_name, cell, kit_library, arcs, grids, netlist: Path, pulls=None) -> Plan:
     kit = get_kit(kit_name)
     corner = kit.corner(corner_name)
     kit_cell = kit_library.cells[cell]
     conventions = Conventions.from_library(kit_library, corner.vdd)
     ports = subckt_ports(netlist, cell)
     inputs = [name for name, pin in kit_cell.pins.items() if pin.direction == "input"]
-    plan = Plan(kit_name, corner_name, cell, arcs, grids)
+    plan = Plan(kit_name, corner_name, cell, arcs, grids, pulls=dict(pulls or {}))
 
     # three-state outputs and the state that turns each off
     for name, pin in kit_cell.pins.items():
@@ -170,6 +172,8 @@ def plan_cell(kit_name, corner_name, cell, kit_library, arcs, grids, netlist: Pa
     for number, (arc, (index_1, index_2)) in enumerate(zip(arcs, grids)):
         if arc.timing_type not in TIMED:
             raise CharacteriseError(f"{cell}: no deck for {arc.timing_type}")
+        if arc.timing_type == "three_state_disable" and arc.output not in plan.pulls:
+            raise CharacteriseError(f"{cell}: no pull resistor for the disable arcs of {arc.output}")
         for edge in ("rise", "fall"):
             for state in arc.states[edge]:
                 plan.experiments.append(Experiment(number, edge, dict(state), len(plan.experiments),
@@ -273,7 +277,8 @@ def build_deck(kit, corner, cell, kit_cell, conventions, plan, ports, inputs, ne
         part = parts[arc.timing_type]
         tag = f"e{experiment.number}"
         node = f"{tag}_in"
-        enable = arc.timing_type == "three_state_enable"
+        enable = arc.timing_type in ("three_state_enable", "three_state_disable")
+        disable = arc.timing_type == "three_state_disable"
         rising_input = (arc.timing_sense == "positive_unate") if enable else True
         source = dict(tag=tag, node=node, start=0 if rising_input else vdd, end=vdd if rising_input else 0,
                       t1="t1", t2="t2", full=conventions.full_swing(rising_input))
@@ -295,9 +300,13 @@ def build_deck(kit, corner, cell, kit_cell, conventions, plan, ports, inputs, ne
                 if pin_data.direction == "output" and other not in nodes:
                     nodes[other] = f"{name}_{other.lower()}"
             pincap_term = cap_param(arc.output, experiment.edge) if arc.output in plan.three_state_pins else "0"
+            # an enable arc holds the output at the rail it leaves, a disable arc pulls it to the one it goes to
+            hold = "0" if output_rises else "vpwr"
+            pull = "vpwr" if output_rises else "0"
             lines.append(fill(part["load"], name=name, ports=port_nodes(ports, kit, cell, nodes), cell=cell,
                               out=out, index=f"{load * conventions.cap:.6g}", pincap=pincap_term,
-                              rail="0" if output_rises else "vpwr", tag=tag))
+                              rail=pull if disable else hold, tag=tag,
+                              pull=f"{plan.pulls[arc.output][0]:g}" if disable else ""))
             measures[(experiment.number, load_number)] = dict(
                 name=name, node=node, out=out,
                 vin=vdd * (conventions.input_rise if input_edge == "rise" else conventions.input_fall),
@@ -305,7 +314,7 @@ def build_deck(kit, corner, cell, kit_cell, conventions, plan, ports, inputs, ne
                 in_edge=input_edge, out_edge=experiment.edge,
                 vfrom=vdd * (conventions.lower_rise if output_rises else conventions.upper_fall),
                 vto=vdd * (conventions.upper_rise if output_rises else conventions.lower_fall),
-                first_edge=first_edge)
+                first_edge=first_edge, sign="+" if output_rises else "-", move=f"{DISABLE_MOVE * vdd:.6g}")
     part_for = {experiment.number: parts[plan.arcs[experiment.arc].timing_type] for experiment in plan.experiments}
 
     # control: pin capacitance first, then one transient per slew
@@ -355,11 +364,12 @@ def collect(plan: Plan, conventions: Conventions, output) -> dict:
             entry["error"] = str(error)
         arcs.append(entry)
     return dict(kit=plan.kit, corner=plan.corner, cell=plan.cell, vdd=conventions.vdd, pins=pins, arcs=arcs,
-                error=None)
+                pulls={output: list(pull) for output, pull in plan.pulls.items()}, error=None)
 
 
 def arc_tables(plan: Plan, conventions: Conventions, number: int, by_label: dict) -> dict:
     vdd = conventions.vdd
+    disable = plan.arcs[number].timing_type == "three_state_disable"
     tables = {}
     for experiment in plan.experiments:
         if experiment.arc != number:
@@ -368,7 +378,8 @@ def arc_tables(plan: Plan, conventions: Conventions, number: int, by_label: dict
         slew_name = "rise_transition" if experiment.edge == "rise" else "fall_transition"
         start, finish = (0.0, vdd) if experiment.edge == "rise" else (vdd, 0.0)
         delays = tables.setdefault(delay_name, [[None] * len(experiment.loads) for _ in experiment.slews])
-        slews = tables.setdefault(slew_name, [[None] * len(experiment.loads) for _ in experiment.slews])
+        if not disable:
+            slews = tables.setdefault(slew_name, [[None] * len(experiment.loads) for _ in experiment.slews])
         for row, slew in enumerate(experiment.slews):
             segment = by_label.get(f"slew {plan.slews.index(slew)}")
             if segment is None:
@@ -377,13 +388,21 @@ def arc_tables(plan: Plan, conventions: Conventions, number: int, by_label: dict
                 name = f"e{experiment.number}l{column}"
                 where = f"at slew {slew} load {experiment.loads[column]} ({experiment.edge}, state {experiment.state})"
                 values = {}
-                for prefix in "dsba":
+                for prefix in ("bd" if disable else "dsba"):
                     key = f"{prefix}{name}"
                     if key in segment.failed:
                         raise CharacteriseError(f"measure {key} failed {where}")
                     if key not in segment.values:
                         raise CharacteriseError(f"measure {key} missing {where}")
                     values[prefix] = segment.values[key]
+
+                    # judge the driven level before the delay, which an overpowered output never gives
+                    if disable and prefix == "b":
+                        driven_level(values["b"], start, vdd, where)
+                if disable:
+                    delays[row][column] = max_or_first(delays[row][column], disable_delay(values, start, vdd, where)
+                                                       / conventions.time)
+                    continue
                 if abs(values["b"] - start) > SETTLED * vdd:
                     raise CharacteriseError(f"output at {values['b']:.3f} V, not at its start level, {where}")
                 if abs(values["a"] - finish) > SETTLED * vdd:
@@ -391,13 +410,26 @@ def arc_tables(plan: Plan, conventions: Conventions, number: int, by_label: dict
                 # a delay may be negative on a slow input edge and a light load, a slew may not
                 if values["s"] <= 0:
                     raise CharacteriseError(f"non-positive slew {where}")
-                delay = values["d"] / conventions.time
-                transition = values["s"] / conventions.derate / conventions.time
-                previous = delays[row][column]
-                delays[row][column] = delay if previous is None else max(previous, delay)
-                previous = slews[row][column]
-                slews[row][column] = transition if previous is None else max(previous, transition)
+                delays[row][column] = max_or_first(delays[row][column], values["d"] / conventions.time)
+                slews[row][column] = max_or_first(slews[row][column],
+                                                  values["s"] / conventions.derate / conventions.time)
     return tables
+
+
+def max_or_first(previous, value):
+    return value if previous is None else max(previous, value)
+
+
+def driven_level(level: float, driven: float, vdd: float, where: str = ""):
+    if abs(level - driven) > DISABLE_MOVE * vdd:
+        raise CharacteriseError(f"pull resistor overpowers the driver: output at {level:.3f} V before "
+                                f"the edge, more than {DISABLE_MOVE:.0%} of VDD from {driven:g} V, {where}")
+
+
+def disable_delay(values: dict, driven: float, vdd: float, where: str = "") -> float:
+    """Disable delay in seconds, refused where the pull resistor held the output off its driven rail."""
+    driven_level(values["b"], driven, vdd, where)
+    return values["d"]
 
 
 def failed_result(plan: Plan, reason: str) -> dict:

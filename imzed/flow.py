@@ -49,16 +49,28 @@ def arc_name(kit, corner, cell, arc) -> str:
     return f"{kit}/{corner}/{cell}/{arc.output}/{arc.related_pin}/{arc.timing_type}/{arc.timing_sense}{when}"
 
 
-def plan_corner(kit_name, corner, cells, out: Path, grids=None, override=None):
+def plan_corner(kit_name, corner, cells, out: Path, grids=None, override=None, pool=None):
     kit_library = read_kit(kit_name, corner, cells)
     grids = committed_grids(kit_name) if grids is None else grids
     plans, skipped = [], []
+
+    # pull resistors of the disable arcs, from a DC operating point
+    pulls, failures = {}, {}
+    if pool is not None:
+        from imzed.pull import corner_pulls
+        pulls, failures = corner_pulls(get_kit(kit_name), corner, cells, out, pool, kit_library,
+                                       lambda cell: cell_arcs(kit_library.cells[cell]))
+
     for cell in cells:
         netlist = prepare(kit_name, cell, out_dir=out / "extracted")
         arcs, arc_grids = [], []
         for arc in cell_arcs(kit_library.cells[cell]):
             if arc.timing_type not in TIMED:
                 skipped.append((arc_name(kit_name, corner, cell, arc), "no deck for this arc kind yet"))
+                continue
+            if arc.timing_type == "three_state_disable" and arc.output not in pulls.get(cell, {}):
+                reason = failures.get(cell, "no pull resistor was measured")
+                skipped.append((arc_name(kit_name, corner, cell, arc), reason))
                 continue
             if override:
                 grid = override(cell, arc)
@@ -71,7 +83,7 @@ def plan_corner(kit_name, corner, cells, out: Path, grids=None, override=None):
                 continue
             arcs.append(arc)
             arc_grids.append(grid)
-        plans.append(plan_cell(kit_name, corner, cell, kit_library, arcs, arc_grids, netlist))
+        plans.append(plan_cell(kit_name, corner, cell, kit_library, arcs, arc_grids, netlist, pulls.get(cell)))
     return kit_library, plans, skipped
 
 
@@ -85,7 +97,7 @@ def characterise_command(arguments) -> int:
 
     for corner in arguments.corner:
         say(f"{kit.name} {corner}: planning {len(cells)} cells")
-        kit_library, plans, skipped = plan_corner(kit.name, corner, cells, out)
+        kit_library, plans, skipped = plan_corner(kit.name, corner, cells, out, pool=pool)
         left_out += [(f"imzed:arc:{name}", reason) for name, reason in skipped]
         say(f"{kit.name} {corner}: {sum(len(plan.arcs) for plan in plans)} arcs in {len(plans)} decks, "
             f"{sum(len(plan.slews) for plan in plans)} transients")

@@ -16,7 +16,15 @@ inputs are low; a three-state output is measured with the driver off, and the
 largest value over the data-input states is written.
 Input edge: a straight ramp whose 20-80% time is the table's input transition.
 Enable arcs: the output is held at the other rail by an ideal switch that opens
-100 ps before the enable edge. Three-state disable arcs are not written yet."""
+100 ps before the enable edge.
+Disable arcs: the output is driven to a rail through the enabled cell, beside the
+table's load and a pull resistor to the other rail (pull-up for 0 to Z, the
+cell_rise table, pull-down for 1 to Z, the cell_fall table), and the enable ramps
+off. The delay runs from the enable's 50% crossing to the output moving 10% of VDD
+from its level just before the edge. The resistor is the smallest of the 1, 2, 5
+series that keeps the enabled output within 10% of VDD of its rail at both levels
+in a DC operating point, so the tables include the resistor and load's own decay.
+Disable arcs carry delay tables only; their zero transitions are placeholders."""
 
 
 def cell_model(kit_cell, result: dict) -> CellModel:
@@ -45,5 +53,6 @@ def write_cell(out: Path, kit, corner: str, cell: str, kit_library, result: dict
         f"at {corner} ({kit.corner(corner).process}, {kit.corner(corner).vdd} V, {kit.corner(corner).temp} C).",
         "No value is taken from the kit's tables; its header, thresholds and index grids are reused.",
         CONVENTION,
+        *[f"Pull resistor of {output}: {detail}." for output, (_, detail) in sorted(result.get("pulls", {}).items())],
     ])
     return write_library(path, kit_library, cell_model(kit_library.cells[cell], result), comment)

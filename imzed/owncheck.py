@@ -19,6 +19,7 @@ ARC_PS = 2.0
 CAP_PCT = 10.0
 CHARGE_CURRENT = 20e-6
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+DELAYS = ("cell_rise", "cell_fall")
 
 
 def written_timing(written_cell, arc):
@@ -44,7 +45,8 @@ def unseen_checks(kit, corner, cells, out: Path, pool: Pool, libraries: dict) ->
         slews, loads, _ = check_grid(table.index_1, table.index_2)
         return slews, loads
 
-    kit_library, plans, _ = plan_corner(kit.name, corner, cells, out / "owncheck", grids={}, override=override)
+    kit_library, plans, _ = plan_corner(kit.name, corner, cells, out / "owncheck", grids={}, override=override,
+                                        pool=pool)
     plans = [plan for plan in plans if plan.arcs]
     say(f"{kit.name} {corner}: unseen points on {sum(len(plan.arcs) for plan in plans)} three-state arcs, "
         f"{sum(len(plan.slews) for plan in plans)} transients")
@@ -62,7 +64,7 @@ def unseen_checks(kit, corner, cells, out: Path, pool: Pool, libraries: dict) ->
             if measured["error"]:
                 lines.append((name, False, f"check run failed: {measured['error']}"))
                 continue
-            for table_name in TABLES:
+            for table_name in (DELAYS if arc.timing_type == "three_state_disable" else TABLES):
                 table = timing.tables.get(table_name)
                 if table is None:
                     lines.append((f"{name}/{table_name}", False, "table missing from the written Liberty"))

@@ -17,6 +17,7 @@ PASSES = 3
 PCT = 5.0
 PS = 2.0
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+DELAYS = ("cell_rise", "cell_fall")
 FIELDS = ("cell", "corner", "output", "related_pin", "timing_type", "note", "misses", "index_1", "index_2")
 
 
@@ -34,7 +35,7 @@ def trial_grid(index_1, index_2) -> tuple[list[float], list[float]]:
     return sorted(set(index_1) | set(midpoints(index_1))), sorted(set(index_2) | set(midpoints(index_2)))
 
 
-def choose(index_1, index_2, fine_1, fine_2, tables: dict, pct=PCT, ps=PS, time_unit_s=1e-9):
+def choose(index_1, index_2, fine_1, fine_2, tables: dict, pct=PCT, ps=PS, time_unit_s=1e-9, names=TABLES):
     """Midpoints to add, from tables measured on the grid and its midpoints.
 
     Returns the slews and loads to add and the misses found, each miss as
@@ -46,7 +47,7 @@ def choose(index_1, index_2, fine_1, fine_2, tables: dict, pct=PCT, ps=PS, time_
               + [(slew, load) for slew in index_1 for load in middle_2]
               + [(slew, load) for slew in middle_1 for load in middle_2])
     misses = []
-    for name in TABLES:
+    for name in names:
         if name not in tables:
             raise ValueError(f"table {name} was not measured")
         fine = tables[name]
@@ -76,9 +77,10 @@ def worst(misses, time_unit_s=1e-9) -> str:
             f"at slew {slew:g} load {load:g}")
 
 
-def refine_step(table: dict, number: int, fine_1, fine_2, measured: dict, time_unit_s=1e-9):
+def refine_step(table: dict, number: int, fine_1, fine_2, measured: dict, time_unit_s=1e-9, names=TABLES):
     """One pass on one table: add the midpoints that missed. Returns (done, values added, message)."""
-    slews, loads, misses = choose(table["index_1"], table["index_2"], fine_1, fine_2, measured, time_unit_s=time_unit_s)
+    slews, loads, misses = choose(table["index_1"], table["index_2"], fine_1, fine_2, measured,
+                                  time_unit_s=time_unit_s, names=names)
     if not misses:
         table.pop("misses", None)
         return True, 0, f"pass {number}, every midpoint within {PCT:g}% or {PS:g} ps"
@@ -121,7 +123,9 @@ def refine_command(arguments) -> int:
               for table in tables}
 
     for corner in arguments.corner:
-        open_keys = {key for key in by_key if key[0] in cells and key[1] == corner and key[4] in TIMED}
+        # a table refined once keeps its grid, so that no table gets more than three passes
+        open_keys = {key for key, table in by_key.items() if key[0] in cells and key[1] == corner
+                     and key[4] in TIMED and "; refine added" not in table["note"]}
         added = {key: 0 for key in open_keys}
         for number in range(1, PASSES + 1):
             def override(cell, arc):
@@ -130,7 +134,8 @@ def refine_command(arguments) -> int:
                     return None
                 return trial_grid(by_key[key]["index_1"], by_key[key]["index_2"])
 
-            kit_library, plans, _ = plan_corner(kit.name, corner, cells, out / "refine", grids={}, override=override)
+            kit_library, plans, _ = plan_corner(kit.name, corner, cells, out / "refine", grids={}, override=override,
+                                                pool=pool)
             plans = [plan for plan in plans if plan.arcs]
             if not plans:
                 break
@@ -148,8 +153,9 @@ def refine_command(arguments) -> int:
                     if arc["error"]:
                         say(f"{name}: refinement run failed: {arc['error']}")
                         return 1
+                    names = DELAYS if arc["timing_type"] == "three_state_disable" else TABLES
                     done, count, message = refine_step(by_key[key], number, arc["index_1"], arc["index_2"],
-                                                       arc["tables"], conventions.time)
+                                                       arc["tables"], conventions.time, names)
                     added[key] += count
                     if done:
                         open_keys.discard(key)

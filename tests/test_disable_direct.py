@@ -1,0 +1,152 @@
+"""Direct disable runs against the ebufn_2 sample."""
+
+import os
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+import pytest
+
+from imzed.liberty.reader import read_kit_liberty
+from imzed.netlist import prepare
+
+ROOT = Path(__file__).parent.parent
+CELL = "sky130_fd_sc_hd__ebufn_2"
+DECK = Path(__file__).parent / "cases" / "ebufn_2_disable.sp"
+SAMPLE = ROOT / "lib" / "sky130hd" / "tt" / f"{CELL}.lib"
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+SLEW = 0.0531329
+LOAD = 0.0106732
+TOLERANCE = 0.03
+VDD = 1.8
+MOVE = 0.1 * VDD
+ARC = ("TE_B", "three_state_disable")
+
+# numbers the deck writes by hand
+RISE_CAPACITANCE = 0.00522277
+FALL_CAPACITANCE = 0.00476646
+PULL_RESISTOR = 50000.0
+
+# delay measure, level measure, table, driven rail
+POINTS = [
+    ("d_fall", "b_fall", "cell_fall", VDD),
+    ("d_rise", "b_rise", "cell_rise", 0.0),
+]
+
+RESULT = re.compile(r"^(\w+)\s+=\s+([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)(?:\s+targ=.*)?$")
+PULL_NOTE = re.compile(r"Pull resistor of Z: ([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?) ohm")
+
+
+class DirectRunError(Exception):
+    pass
+
+
+def simulate(folder: Path) -> dict:
+    if shutil.which("ngspice") is None:
+        raise DirectRunError("ngspice is not on PATH")
+    if not os.environ.get("PDK_ROOT"):
+        raise DirectRunError("PDK_ROOT is not set, the deck reads the sky130 models through it")
+
+    # extract the netlist that was characterised, then fill the run folder
+    print(f"extracting {CELL} into {folder}")
+    prepare("sky130hd", CELL, folder)
+    shutil.copy(DECK, folder / "deck.sp")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+
+    # run ngspice once
+    print(f"running ngspice on {DECK.name} in {folder}")
+    start = time.perf_counter()
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env={**os.environ, "OMP_NUM_THREADS": "1"}, stdin=subprocess.DEVNULL)
+    elapsed = time.perf_counter() - start
+    (folder / "deck.log").write_text(done.stdout + "\n" + done.stderr)
+    analysis = re.search(r"Transient analysis time = ([\d.]+)", done.stdout)
+    print(f"ngspice took {elapsed:.2f} s wall, {analysis.group(1) if analysis else '?'} s of transient analysis")
+    if done.returncode != 0:
+        raise DirectRunError(f"ngspice exited with {done.returncode}, see {folder / 'deck.log'}")
+
+    # read every measure, refuse failures
+    errors = [line.strip() for line in done.stderr.splitlines() if "failed" in line or "rror" in line]
+    errors += [line.strip() for line in done.stdout.splitlines() if "failed" in line]
+    if errors:
+        raise DirectRunError("ngspice reported: " + "; ".join(errors))
+    values = {}
+    for line in done.stdout.splitlines():
+        match = RESULT.match(line.strip())
+        if match:
+            if match.group(1) in values:
+                raise DirectRunError(f"measure {match.group(1)} is reported twice")
+            values[match.group(1)] = float(match.group(2))
+    expected = [name for delay, level, *_ in POINTS for name in (level, delay)]
+    missing = [name for name in expected if name not in values]
+    if missing:
+        raise DirectRunError(f"measures missing from the ngspice output: {', '.join(missing)}")
+    return values
+
+
+@pytest.fixture(scope="module")
+def run(tmp_path_factory):
+    try:
+        return simulate(tmp_path_factory.mktemp("ebufn_2_disable"))
+    except DirectRunError as error:
+        return error
+
+
+@pytest.fixture(scope="module")
+def sample():
+    print(f"reading {SAMPLE.relative_to(ROOT)}")
+    return read_kit_liberty(SAMPLE, [CELL]).cells[CELL]
+
+
+def measured(run, name: str) -> float:
+    if isinstance(run, Exception):
+        pytest.fail(str(run))
+    return run[name]
+
+
+def table_value(cell, table: str) -> float:
+    related_pin, timing_type = ARC
+    timings = [timing for timing in cell.pins["Z"].timings
+               if timing.related_pin == related_pin and timing.timing_type == timing_type]
+    assert len(timings) == 1, f"sample has {len(timings)} {timing_type} arcs from {related_pin}"
+    assert table in timings[0].tables, f"sample's {timing_type} arc has no {table}"
+    found = timings[0].tables[table]
+    assert SLEW in found.index_1, f"{table}: index_1 lacks {SLEW}"
+    assert LOAD in found.index_2, f"{table}: index_2 lacks {LOAD}"
+    return found.values[found.index_1.index(SLEW)][found.index_2.index(LOAD)]
+
+
+def test_deck_subtracts_sample_pin_capacitance(sample):
+    z = sample.pins["Z"]
+    print(f"Z rise_capacitance {z.rise_capacitance} pF, fall_capacitance {z.fall_capacitance} pF")
+    assert z.rise_capacitance == RISE_CAPACITANCE
+    assert z.fall_capacitance == FALL_CAPACITANCE
+
+
+def test_deck_uses_sample_pull_resistor():
+    notes = PULL_NOTE.findall(SAMPLE.read_text())
+    print(f"sample's pull resistor notes: {notes}")
+    assert len(notes) == 1, f"sample names {len(notes)} pull resistors for Z"
+    assert float(notes[0]) == PULL_RESISTOR
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("point", POINTS, ids=[point[2] for point in POINTS])
+def test_disable_run_matches_sample(run, sample, point):
+    delay_name, level_name, table, driven = point
+
+    # check the driven level the delay starts from
+    level = measured(run, level_name)
+    print(f"{level_name}: Z at {level:.4f} V before the edge, driven to {driven:g} V")
+    assert abs(level - driven) <= MOVE, f"{level_name}: pull resistor holds Z {abs(level - driven):.3f} V off its rail"
+
+    # compare the delay with the sample's entry
+    direct = measured(run, delay_name) * 1e9
+    written = table_value(sample, table)
+    error = (direct - written) / written
+    print(f"{delay_name}: TE_B->Z disable {table} at {SLEW} ns, {LOAD} pF: direct {direct:.5f} ns, "
+          f"Liberty {written:.5f} ns, error {error:+.2%}")
+    assert abs(error) <= TOLERANCE, f"{delay_name} misses the sample by {error:+.2%}"
