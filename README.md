@@ -88,17 +88,18 @@ The figures come from one `.ci/run` on a fresh clone with an empty HOME and an e
 
 | step | time |
 |---|---|
-| `make test` | 16 s |
-| characterisation deck of ebufn_2 (2 arcs on 7x6, pin capacitance, model loading) | 54.7 s, about 27 s per arc |
-| characterisation deck of einvp_1 (2 arcs on 9x9 and 10x9) | 54.2 s, about 27 s per arc |
-| unseen-point deck of ebufn_2 | 397 s |
-| unseen-point deck of einvp_1 | 504 s |
-| `imzed characterise --kit sky130hd --corner tt` in all | 563 s |
-| `imzed check --kit sky130hd --corner tt` after it (constant-current runs only) | 7 s |
-| `signoff run signoff/sky130hd.toml`, one fault included | 10 s |
-| `.ci/run` in all | 597 s |
+| `make test` | 29 s |
+| pull resistor decks, DC operating point | 4.9 s (einvp_1), 5.2 s (ebufn_2) |
+| characterisation deck of ebufn_2 (3 arcs, pin capacitance, model loading) | 87.3 s, about 29 s per arc |
+| characterisation deck of einvp_1 (3 arcs) | 73.4 s, about 24 s per arc |
+| unseen-point deck of ebufn_2 | 997 s |
+| unseen-point deck of einvp_1 | 873 s |
+| `imzed characterise --kit sky130hd --corner tt` in all | 1096 s |
+| `imzed check --kit sky130hd --corner tt` after it (constant-current runs only) | 11 s |
+| `signoff run signoff/sky130hd.toml`, three faults included | 14 s |
+| `.ci/run` in all | 1151 s |
 
-The unseen-point decks cost seven to nine times their characterisation deck, because they measure every table at one half and three quarters of each interval as well as on the grid. `imzed refine --kit sky130hd --corner tt` is not run in CI. Its decks took 158.8 s (ebufn_2) and 94.5 s (einvp_1) in the first pass, and 156.0 s and 79.4 s for einvp_1 alone in the second and third.
+The unseen-point decks cost ten to twelve times their characterisation deck, because they measure every table at one half and three quarters of each interval as well as on the grid, and they set the CI time. `imzed refine --kit sky130hd --corner tt` is not run in CI. For the data and enable tables its decks took 158.8 s (ebufn_2) and 94.5 s (einvp_1) in the first pass, and 156.0 s and 79.4 s for einvp_1 alone in the second and third. For the disable tables they took 83.7 s (ebufn_2) and 51.4 s (einvp_1) in the first pass, and 105.5 s for ebufn_2 in the second.
 
 ## Pending list
 
