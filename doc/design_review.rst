@@ -116,9 +116,11 @@ Faults in the plan
      - high
      - Built. ``imzed refine`` runs outside CI and commits its grids in
        ``grids/sky130hd.toml``, and CI measures on the committed grids without
-       searching. At tt it took 4 minutes on two cell decks and added no
-       index value to ebufn_2, 4 to einvp_1's A to Z table (two passes) and
-       5 to its TE to Z table (three passes).
+       searching. At tt it added 4 index values to einvp_1's A to Z table
+       (two passes), 5 to its enable table (three passes) and 2 to
+       ebufn_2's disable table (two passes). The other three tables passed
+       their first pass unchanged. A table refined once is not refined
+       again, so that none gets more than three passes.
      - ``tests/test_refine.py`` tests the choice of midpoints on tables whose
        corners all differ, cases just past 5% and 2 ps, and a table that
        still misses after three passes, which is left out. The CI wall time

@@ -67,7 +67,7 @@ A disable arc starts with the output driven to a rail through the enabled cell, 
 
 ## Grids
 
-Each table starts on the kit's own index values for its arc, with the loads below the three-state pin's own capacitance raised to it (`imzed grid`). `imzed refine --kit sky130hd --corner tt` then measures every interval at its geometric midpoint, in each axis and in both, and adds the midpoint to the index where bilinear interpolation misses the direct run by more than 5% or 2 ps, whichever is larger. It stops after three passes. The result is committed in `grids/sky130hd.toml`, and characterisation, CI included, measures on those grids without searching again. A table that still misses after three passes is marked so in the file, and `imzed characterise` leaves its arc out and lists it.
+Each table starts on the kit's own index values for its arc, with the loads below the three-state pin's own capacitance raised to it (`imzed grid`). `imzed refine --kit sky130hd --corner tt` then measures every interval at its geometric midpoint, in each axis and in both, and adds the midpoint to the index where bilinear interpolation misses the direct run by more than 5% or 2 ps, whichever is larger. It stops after three passes, and a table refined once is not refined again. The result is committed in `grids/sky130hd.toml`, and characterisation, CI included, measures on those grids without searching again. A table that still misses after three passes is marked so in the file, and `imzed characterise` leaves its arc out and lists it.
 
 ## Own checks
 
