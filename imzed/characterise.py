@@ -7,11 +7,14 @@ from string import Template
 
 from imzed.arcs import evaluate
 from imzed.kits import get_kit
+from imzed.liberty.reader import TABLE_NAMES
 from imzed.measure import Segment, echo_values
 from imzed.run import Deck
 
 DECKS = Path(__file__).parent / "decks"
 TIMED = ("combinational", "three_state_enable", "three_state_disable")
+TABLES = TABLE_NAMES
+DELAYS = TABLE_NAMES[:2]
 DISABLE_MOVE = 0.1
 TIME_STEP = "5p"
 PIN_STEP = "20p"

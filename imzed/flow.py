@@ -8,7 +8,7 @@ from types import SimpleNamespace
 from pathlib import Path
 
 from imzed.arcs import cell_arcs
-from imzed.characterise import TIMED, Conventions, collect, plan_cell
+from imzed.characterise import TABLES, TIMED, Conventions, collect, plan_cell
 from imzed.kits import get_kit
 from imzed.liberty.reader import read_kit
 from imzed.netlist import prepare
@@ -54,15 +54,16 @@ def plan_corner(kit_name, corner, cells, out: Path, grids=None, override=None, p
     grids = committed_grids(kit_name) if grids is None else grids
     plans, skipped = [], []
 
+    netlists = {cell: prepare(kit_name, cell, out_dir=out / "extracted") for cell in cells}
+
     # pull resistors of the disable arcs, from a DC operating point
     pulls, failures = {}, {}
     if pool is not None:
         from imzed.pull import corner_pulls
-        pulls, failures = corner_pulls(get_kit(kit_name), corner, cells, out, pool, kit_library,
-                                       lambda cell: cell_arcs(kit_library.cells[cell]))
+        pulls, failures, _ = corner_pulls(get_kit(kit_name), corner, netlists, pool, kit_library,
+                                          lambda cell: cell_arcs(kit_library.cells[cell]))
 
-    for cell in cells:
-        netlist = prepare(kit_name, cell, out_dir=out / "extracted")
+    for cell, netlist in netlists.items():
         arcs, arc_grids = [], []
         for arc in cell_arcs(kit_library.cells[cell]):
             if arc.timing_type not in TIMED:
@@ -87,11 +88,16 @@ def plan_corner(kit_name, corner, cells, out: Path, grids=None, override=None, p
     return kit_library, plans, skipped
 
 
-def characterise_command(arguments) -> int:
+def command_setup(arguments):
+    """Kit, output folder, full cell names and worker pool of a command."""
     kit = get_kit(arguments.kit)
     out = Path(arguments.out)
     cells = [kit.full_name(cell) for cell in (arguments.cell or configured_cells(kit.name))]
-    pool = Pool(root=out, jobs=arguments.jobs)
+    return kit, out, cells, Pool(root=out, jobs=arguments.jobs)
+
+
+def characterise_command(arguments) -> int:
+    kit, out, cells, pool = command_setup(arguments)
     command = "imzed " + " ".join(shlex.quote(word) for word in sys.argv[1:])
     left_out = []
 
@@ -180,8 +186,6 @@ def leave_out_misses(out: Path, kit, corner: str, kit_library, results: dict, po
 
 def arc_misses(name: str, cell_name: str, failed: list) -> list:
     """Failed check lines that belong to one arc: its own, its tables' and its cell's."""
-    from imzed.owncheck import TABLES
-
     found = []
     for line, detail in failed:
         parent, _, last = line.rpartition("/")

@@ -5,11 +5,9 @@ from pathlib import Path
 
 from imzed.arcs import cell_arcs
 from imzed.characterise import Conventions, collect, plan_cell
-from imzed.flow import configured_cells, say
-from imzed.kits import get_kit
+from imzed.flow import command_setup, say
 from imzed.liberty.reader import read_kit
 from imzed.netlist import prepare
-from imzed.run import Pool
 
 STEP_PF = 1e-4
 
@@ -24,10 +22,7 @@ def lift_index(index: list[float], floor: float) -> list[float]:
 
 
 def grid_command(arguments) -> int:
-    kit = get_kit(arguments.kit)
-    out = Path(arguments.out)
-    cells = [kit.full_name(cell) for cell in (arguments.cell or configured_cells(kit.name))]
-    pool = Pool(root=out, jobs=arguments.jobs)
+    kit, out, cells, pool = command_setup(arguments)
     tables = []
     for corner in arguments.corner:
         kit_library = read_kit(kit.name, corner, cells)

@@ -1,16 +1,16 @@
 """Own checks of three-state outputs."""
 
 import json
+import math
 from itertools import product
 from pathlib import Path
 from string import Template
 
-from imzed.accuracy import check_grid, compare_table
-from imzed.characterise import (DECKS, FIRST_EDGE, TIME_STEP, Conventions, collect, fill, port_nodes, rail,
-                                subckt_ports, template)
-from imzed.flow import arc_name, configured_cells, plan_corner, say
-from imzed.kits import get_kit
-from imzed.liberty.reader import read_kit_liberty
+from imzed.accuracy import check_grid, compare_table, relative_error
+from imzed.characterise import (DECKS, DELAYS, FIRST_EDGE, TABLES, TIME_STEP, Conventions, collect, fill,
+                                port_nodes, rail, subckt_ports, template)
+from imzed.flow import arc_name, command_setup, plan_corner, say
+from imzed.liberty.reader import read_kit, read_kit_liberty
 from imzed.measure import RunError, Segment, echo_values
 from imzed.run import Deck, Pool
 
@@ -18,8 +18,6 @@ ARC_PCT = 5.0
 ARC_PS = 2.0
 CAP_PCT = 10.0
 CHARGE_CURRENT = 20e-6
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-DELAYS = ("cell_rise", "cell_fall")
 
 
 def written_timing(written_cell, arc):
@@ -141,30 +139,23 @@ def largest_charge(values, cap_unit: float) -> dict:
     return measured
 
 
-def relative_error(value, reference) -> float:
-    return (value - reference) / reference * 100
-
-
 def compare_capacitance(value, reference, bound_pct: float = CAP_PCT) -> tuple[bool, str]:
-    if value is None or reference is None or not reference > 0:
+    if value is None or reference is None or not reference > 0 or not math.isfinite(value):
         return False, f"missing: Liberty {value}, constant-current {reference}"
-    error = relative_error(value, reference)
+    error = 100 * relative_error(value, reference)
     return (abs(error) <= bound_pct,
             f"Liberty {value:.6g}, constant-current {reference:.6g} ({error:+.2f}%, bound {bound_pct:g}%)")
 
 
 def run_checks(arguments) -> int:
-    kit = get_kit(arguments.kit)
-    out = Path(arguments.out)
-    cells = [kit.full_name(cell) for cell in (arguments.cell or configured_cells(kit.name))]
-    pool = Pool(root=out, jobs=arguments.jobs)
+    kit, out, cells, pool = command_setup(arguments)
     lines = []
     for corner in arguments.corner:
         libraries = {}
         for cell in cells:
             path = out / "lib" / kit.name / corner / f"{cell}.lib"
             libraries[cell] = read_kit_liberty(path, [cell])
-        kit_library, _, _ = plan_corner(kit.name, corner, cells, out, grids={}, override=lambda cell, arc: None)
+        kit_library = read_kit(kit.name, corner, cells)
         if arguments.only in (None, "unseen"):
             lines += unseen_checks(kit, corner, cells, out, pool, libraries)
         if arguments.only in (None, "capacitance"):

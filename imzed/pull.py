@@ -5,7 +5,6 @@ from string import Template
 
 from imzed.characterise import DECKS, Conventions, fill, port_nodes, rail, subckt_ports
 from imzed.measure import RunError, Segment, echo_values
-from imzed.netlist import prepare
 from imzed.run import Deck
 
 SERIES = [mantissa * 10 ** exponent for exponent in range(2, 7) for mantissa in (1, 2, 5)]
@@ -60,44 +59,51 @@ def pull_deck(kit, corner, cell, kit_cell, arcs, netlist: Path, conventions: Con
                 spiceinit=kit.spiceinit_lines(), env=dict(kit.env))
 
 
-def choose_pull(levels, vdd: float) -> tuple[float | None, str]:
-    """Smallest resistor of the series that keeps every driven level within 10% of VDD of its rail.
+def worst_levels(levels) -> dict:
+    """Worst driven level per resistor over the enabled states: {ohms: {0: highest driven 0, 1: lowest driven 1}}.
 
     levels holds (edge, ohms, volts): "rise" is a driven 0 under a pull-up, "fall" a driven 1
     under a pull-down."""
-    if not levels:
-        return None, "no driven level was measured"
     worst = {}
     for edge, ohms, volts in levels:
         if edge not in ("rise", "fall"):
             raise PullError(f"unknown edge {edge!r}")
-        deviation = float(volts) if edge == "rise" else vdd - float(volts)
-        if deviation != deviation:
+        volts = float(volts)
+        if volts != volts:
             raise PullError(f"level {volts!r} at {ohms} ohm is not a number")
-        worst.setdefault(float(ohms), {})
-        worst[float(ohms)][edge] = max(worst[float(ohms)].get(edge, deviation), deviation)
+        by_level = worst.setdefault(float(ohms), {})
+        if edge == "rise":
+            by_level[0] = max(by_level.get(0, volts), volts)
+        else:
+            by_level[1] = min(by_level.get(1, volts), volts)
+    return worst
+
+
+def choose_pull(levels, vdd: float) -> tuple[float | None, str]:
+    """Smallest resistor of the series that keeps every driven level within 10% of VDD of its rail."""
+    if not levels:
+        return None, "no driven level was measured"
+    worst = worst_levels(levels)
     for ohms in sorted(worst):
-        deviations = worst[ohms]
-        if set(deviations) != {"rise", "fall"}:
+        driven = worst[ohms]
+        if set(driven) != {0, 1}:
             continue
-        if max(deviations.values()) <= LEVEL_SHARE * vdd:
-            return ohms, (f"{ohms:g} ohm: driven 0 at {deviations['rise']:.3f} V, "
-                          f"driven 1 at {vdd - deviations['fall']:.3f} V")
+        if driven[0] <= LEVEL_SHARE * vdd and vdd - driven[1] <= LEVEL_SHARE * vdd:
+            return ohms, f"{ohms:g} ohm: driven 0 at {driven[0]:.3f} V, driven 1 at {driven[1]:.3f} V"
     largest = max(worst)
     return None, f"no resistor up to {largest:g} ohm keeps both driven levels within {LEVEL_SHARE:.0%} of VDD"
 
 
-def corner_pulls(kit, corner: str, cells, out: Path, pool, kit_library, arcs_of) -> tuple[dict, dict]:
-    """Pull resistor per cell and output, and the reason where none was found."""
+def corner_pulls(kit, corner: str, netlists: dict, pool, kit_library, arcs_of) -> tuple[dict, dict, dict]:
+    """Pull resistor per cell and output, the reason where none was found, and every resistor's worst levels."""
     conventions = Conventions.from_library(kit_library, kit.corner(corner).vdd)
     decks = {}
-    for cell in cells:
-        netlist = prepare(kit.name, cell, out_dir=out / "extracted")
+    for cell, netlist in netlists.items():
         deck = pull_deck(kit, kit.corner(corner), cell, kit_library.cells[cell], arcs_of(cell), netlist, conventions)
         if deck is not None:
             decks[cell] = deck
     outputs = pool.run(list(decks.values()))
-    pulls, failures = {}, {}
+    pulls, failures, levels_of = {}, {}, {}
     for cell, output in zip(decks, outputs):
         if isinstance(output, RunError):
             failures[cell] = f"pull resistor run failed: {output}"
@@ -110,9 +116,10 @@ def corner_pulls(kit, corner: str, cells, out: Path, pool, kit_library, arcs_of)
             name, edge, _, ohms, volts = words
             by_output.setdefault(name, []).append((edge, float(ohms), float(volts)))
         for name, levels in by_output.items():
+            levels_of.setdefault(cell, {})[name] = worst_levels(levels)
             ohms, detail = choose_pull(levels, conventions.vdd)
             if ohms is None:
                 failures[cell] = f"{name}: {detail}"
             else:
                 pulls.setdefault(cell, {})[name] = (ohms, detail)
-    return pulls, failures
+    return pulls, failures, levels_of

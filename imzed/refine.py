@@ -6,18 +6,14 @@ from pathlib import Path
 from types import SimpleNamespace
 
 from imzed.accuracy import allowed_error
-from imzed.characterise import TIMED, Conventions, collect
-from imzed.flow import arc_name, configured_cells, plan_corner, say
+from imzed.characterise import DELAYS, TABLES, TIMED, Conventions, collect
+from imzed.flow import arc_name, command_setup, plan_corner, say
 from imzed.grid import toml_value
 from imzed.interp import interpolate
-from imzed.kits import get_kit
-from imzed.run import Pool
 
 PASSES = 3
 PCT = 5.0
 PS = 2.0
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-DELAYS = ("cell_rise", "cell_fall")
 FIELDS = ("cell", "corner", "output", "related_pin", "timing_type", "note", "misses", "index_1", "index_2")
 
 
@@ -112,10 +108,7 @@ def write_grids(path: Path, header: list[str], tables: list[dict]):
 
 
 def refine_command(arguments) -> int:
-    kit = get_kit(arguments.kit)
-    out = Path(arguments.out)
-    cells = [kit.full_name(cell) for cell in (arguments.cell or configured_cells(kit.name))]
-    pool = Pool(root=out, jobs=arguments.jobs)
+    kit, out, cells, pool = command_setup(arguments)
     path = Path("grids") / f"{kit.name}.toml"
     header, tables = read_grids(path)
     command = f"imzed refine --kit {kit.name} " + " ".join(f"--corner {corner}" for corner in arguments.corner)

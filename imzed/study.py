@@ -10,13 +10,12 @@ from imzed.arcs import cell_arcs
 from imzed.characterise import (DECKS, DISABLE_MOVE, FIRST_EDGE, TIME_STEP, CharacteriseError, Conventions,
                                 disable_delay, fill, port_nodes, rail, subckt_ports, template)
 from imzed.interp import interpolate
-from imzed.kits import get_kit
 from imzed.liberty.reader import LibertyError, read_kit, read_kit_liberty
-from imzed.measure import Segment, echo_values
-from imzed.flow import configured_cells, say
+from imzed.measure import Segment
+from imzed.flow import command_setup, say
 from imzed.netlist import prepare
-from imzed.pull import corner_pulls, pull_deck
-from imzed.run import Deck, Pool
+from imzed.pull import corner_pulls
+from imzed.run import Deck
 
 CURRENT_SHARE = 0.1
 HELD_FARADS = 1e-6
@@ -190,26 +189,6 @@ def study_decks(kit, corner, study: Study, arc, kit_cell, conventions: Conventio
                                 env=dict(kit.env)))
 
 
-def pull_levels(kit, corner, cell, kit_library, conventions, out: Path, pool) -> dict:
-    """Driven 0 and 1 levels per resistor of the series, from the pull resistor's own operating point run."""
-    netlist = prepare(kit.name, cell, out_dir=out / "extracted")
-    kit_cell = kit_library.cells[cell]
-    deck = pull_deck(kit, corner, cell, kit_cell, cell_arcs(kit_cell), netlist, conventions)
-    if deck is None:
-        return {}
-    output = pool.run([deck])[0]
-    if isinstance(output, Exception):
-        raise StudyError(f"pull resistor run failed: {output}")
-    levels = {}
-    for words in echo_values(Segment(**output["segments"][-1]), "pull"):
-        if len(words) != 5:
-            raise StudyError(f"{cell}: garbled pull line {words}")
-        _, edge, _, ohms, volts = words
-        level = 0 if edge == "rise" else 1
-        levels.setdefault(float(ohms), {})[level] = float(volts)
-    return levels
-
-
 def read_measures(segment: Segment, name: str, keys: str) -> dict:
     found = {}
     for key in keys:
@@ -304,7 +283,7 @@ def pull_table(studies: list, levels_of: dict, vdd: float) -> list[str]:
     lines = ["| Cell | Pull resistor | Driven 0 | Driven 1 | Both within 10% of VDD |", "|---|---|---|---|---|"]
     largest = max(study.ohms for study in studies)
     for study in studies:
-        for ohms, levels in sorted(levels_of.get(study.cell, {}).items()):
+        for ohms, levels in sorted(levels_of.get(study.cell, {}).get(study.output, {}).items()):
             if not PULL_TABLE_FROM <= ohms <= largest or set(levels) != {0, 1}:
                 continue
             within = levels[0] <= DISABLE_MOVE * vdd and vdd - levels[1] <= DISABLE_MOVE * vdd
@@ -414,10 +393,7 @@ def row_cells(row: Row, time: float) -> str:
 
 
 def study_command(arguments) -> int:
-    kit = get_kit(arguments.kit)
-    out = Path(arguments.out)
-    cells = [kit.full_name(cell) for cell in (arguments.cell or configured_cells(kit.name))]
-    pool = Pool(root=out, jobs=arguments.jobs)
+    kit, out, cells, pool = command_setup(arguments)
     status = 0
 
     for corner_name in arguments.corner:
@@ -427,14 +403,16 @@ def study_command(arguments) -> int:
 
         # choose the pull resistors at the same operating point as characterisation
         say(f"{kit.name} {corner_name}: pull resistors of {len(cells)} cells")
-        pulls, pull_failures = corner_pulls(kit, corner_name, cells, out, pool, kit_library,
-                                            lambda cell: cell_arcs(kit_library.cells[cell]))
+        netlists = {cell: prepare(kit.name, cell, out_dir=out / "extracted") for cell in cells}
+        pulls, pull_failures, levels_of = corner_pulls(kit, corner_name, netlists, pool, kit_library,
+                                                       lambda cell: cell_arcs(kit_library.cells[cell]))
 
         # plan the runs of each disable arc
         studies, failures = [], {}
         for cell in cells:
             try:
-                studies += plan_studies(kit, corner, cell, kit_library, conventions, pulls, pull_failures, out)
+                studies += plan_studies(kit, corner, cell, kit_library, conventions, pulls, pull_failures, out,
+                                        netlists[cell])
             except (StudyError, LibertyError, CharacteriseError) as error:
                 failures[cell] = str(error)
                 say(f"{cell}: study failed: {error}")
@@ -443,13 +421,12 @@ def study_command(arguments) -> int:
         outputs = pool.run(decks)
 
         # read the runs back and build the rows
-        done, levels_of, start = [], {}, 0
+        done, start = [], 0
         for study in studies:
             count = len(study.decks)
             try:
                 collect(study, outputs[start:start + count], conventions.vdd)
                 study.rows = {edge: study_rows(study, edge, conventions) for edge in EDGES}
-                levels_of[study.cell] = pull_levels(kit, corner, study.cell, kit_library, conventions, out, pool)
                 done.append(study)
             except StudyError as error:
                 failures[study.cell] = str(error)
@@ -467,7 +444,8 @@ def study_command(arguments) -> int:
     return status
 
 
-def plan_studies(kit, corner, cell, kit_library, conventions, pulls, pull_failures, out: Path) -> list[Study]:
+def plan_studies(kit, corner, cell, kit_library, conventions, pulls, pull_failures, out: Path,
+                 netlist: Path) -> list[Study]:
     kit_cell = kit_library.cells[cell]
     arcs = [arc for arc in cell_arcs(kit_cell) if arc.timing_type == "three_state_disable"]
     if not arcs:
@@ -479,7 +457,6 @@ def plan_studies(kit, corner, cell, kit_library, conventions, pulls, pull_failur
         raise StudyError(f"{path} is missing, run imzed characterise for this corner first")
     imzed_library = read_kit_liberty(path, [cell])
 
-    netlist = prepare(kit.name, cell, out_dir=out / "extracted")
     studies = []
     for arc in arcs:
         if arc.output not in pulls.get(cell, {}):

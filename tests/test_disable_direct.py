@@ -1,22 +1,14 @@
 """Direct disable runs against the ebufn_2 sample."""
 
-import os
 import re
-import shutil
-import subprocess
-import time
 from pathlib import Path
 
 import pytest
 
+from direct_run import CELL, ROOT, SAMPLE, DirectRunError, simulate
 from imzed.liberty.reader import read_kit_liberty
-from imzed.netlist import prepare
 
-ROOT = Path(__file__).parent.parent
-CELL = "sky130_fd_sc_hd__ebufn_2"
 DECK = Path(__file__).parent / "cases" / "ebufn_2_disable.sp"
-SAMPLE = ROOT / "lib" / "sky130hd" / "tt" / f"{CELL}.lib"
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 SLEW = 0.0531329
 LOAD = 0.0106732
@@ -36,61 +28,14 @@ POINTS = [
     ("d_rise", "b_rise", "cell_rise", 0.0),
 ]
 
-RESULT = re.compile(r"^(\w+)\s+=\s+([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)(?:\s+targ=.*)?$")
 PULL_NOTE = re.compile(r"Pull resistor of Z: ([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?) ohm")
-
-
-class DirectRunError(Exception):
-    pass
-
-
-def simulate(folder: Path) -> dict:
-    if shutil.which("ngspice") is None:
-        raise DirectRunError("ngspice is not on PATH")
-    if not os.environ.get("PDK_ROOT"):
-        raise DirectRunError("PDK_ROOT is not set, the deck reads the sky130 models through it")
-
-    # extract the netlist that was characterised, then fill the run folder
-    print(f"extracting {CELL} into {folder}")
-    prepare("sky130hd", CELL, folder)
-    shutil.copy(DECK, folder / "deck.sp")
-    (folder / ".spiceinit").write_text(SPICEINIT)
-
-    # run ngspice once
-    print(f"running ngspice on {DECK.name} in {folder}")
-    start = time.perf_counter()
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          env={**os.environ, "OMP_NUM_THREADS": "1"}, stdin=subprocess.DEVNULL)
-    elapsed = time.perf_counter() - start
-    (folder / "deck.log").write_text(done.stdout + "\n" + done.stderr)
-    analysis = re.search(r"Transient analysis time = ([\d.]+)", done.stdout)
-    print(f"ngspice took {elapsed:.2f} s wall, {analysis.group(1) if analysis else '?'} s of transient analysis")
-    if done.returncode != 0:
-        raise DirectRunError(f"ngspice exited with {done.returncode}, see {folder / 'deck.log'}")
-
-    # read every measure, refuse failures
-    errors = [line.strip() for line in done.stderr.splitlines() if "failed" in line or "rror" in line]
-    errors += [line.strip() for line in done.stdout.splitlines() if "failed" in line]
-    if errors:
-        raise DirectRunError("ngspice reported: " + "; ".join(errors))
-    values = {}
-    for line in done.stdout.splitlines():
-        match = RESULT.match(line.strip())
-        if match:
-            if match.group(1) in values:
-                raise DirectRunError(f"measure {match.group(1)} is reported twice")
-            values[match.group(1)] = float(match.group(2))
-    expected = [name for delay, level, *_ in POINTS for name in (level, delay)]
-    missing = [name for name in expected if name not in values]
-    if missing:
-        raise DirectRunError(f"measures missing from the ngspice output: {', '.join(missing)}")
-    return values
 
 
 @pytest.fixture(scope="module")
 def run(tmp_path_factory):
     try:
-        return simulate(tmp_path_factory.mktemp("ebufn_2_disable"))
+        return simulate(DECK, tmp_path_factory.mktemp("ebufn_2_disable"),
+                        [name for delay, level, *_ in POINTS for name in (level, delay)])
     except DirectRunError as error:
         return error
 

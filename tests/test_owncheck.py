@@ -34,6 +34,7 @@ def test_swapped_edges_fail():
     (1.0, 0.0),
     (1.0, -1.0),
     (1.0, float("nan")),
+    (float("nan"), 1.0),
 ])
 def test_missing_or_garbled_input_fails(value, reference):
     ok, detail = compare_capacitance(value, reference)

@@ -3,7 +3,7 @@
 import pytest
 
 from imzed.characterise import CharacteriseError, disable_delay
-from imzed.pull import SERIES, PullError, choose_pull
+from imzed.pull import SERIES, PullError, choose_pull, worst_levels
 
 VDD = 1.8
 
@@ -106,3 +106,9 @@ def test_planted_overpowering_resistor_is_refused(tmp_path):
     assert result["error"] is None
     assert result["arcs"][0]["tables"] is None
     assert "pull resistor overpowers the driver" in result["arcs"][0]["error"]
+
+
+@pytest.mark.parametrize("order", [(0.02, 0.30), (0.30, 0.02)])
+def test_worst_levels_keep_the_level_furthest_from_its_rail(order):
+    rows = [("rise", 5000, order[0]), ("rise", 5000, order[1]), ("fall", 5000, 1.70), ("fall", 5000, 1.75)]
+    assert worst_levels(rows) == {5000.0: {0: 0.30, 1: 1.70}}

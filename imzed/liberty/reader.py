@@ -11,9 +11,7 @@ from imzed.kits import get_kit
 
 TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
-REQUIRED_ATTRIBUTES = (
-    "time_unit",
-    "capacitive_load_unit",
+THRESHOLDS = (
     "input_threshold_pct_rise",
     "input_threshold_pct_fall",
     "output_threshold_pct_rise",
@@ -23,9 +21,9 @@ REQUIRED_ATTRIBUTES = (
     "slew_upper_threshold_pct_rise",
     "slew_upper_threshold_pct_fall",
     "slew_derate_from_library",
-    "nom_voltage",
-    "nom_temperature",
 )
+
+REQUIRED_ATTRIBUTES = ("time_unit", "capacitive_load_unit", *THRESHOLDS, "nom_voltage", "nom_temperature")
 
 NUMERIC_ATTRIBUTES = REQUIRED_ATTRIBUTES[2:] + ("nom_process",)
 

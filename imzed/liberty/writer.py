@@ -4,21 +4,9 @@ import math
 from pathlib import Path
 
 from imzed.liberty.model import ArcModel, CellModel, PinModel
-from imzed.liberty.reader import PG_PIN_KEYS, KitLibrary, LibertyError
+from imzed.liberty.reader import PG_PIN_KEYS, THRESHOLDS, KitLibrary, LibertyError
 
 UNITS = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit")
-
-THRESHOLDS = (
-    "input_threshold_pct_rise",
-    "input_threshold_pct_fall",
-    "output_threshold_pct_rise",
-    "output_threshold_pct_fall",
-    "slew_lower_threshold_pct_rise",
-    "slew_lower_threshold_pct_fall",
-    "slew_upper_threshold_pct_rise",
-    "slew_upper_threshold_pct_fall",
-    "slew_derate_from_library",
-)
 
 NOMINALS = ("nom_process", "nom_temperature", "nom_voltage")
 
