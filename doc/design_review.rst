@@ -395,3 +395,62 @@ or ``>`` by ``<`` in a copy of the code.
        junctions (3.102 and 2.056 fF), nearest the plain one.
      - ``tests/test_audit_capacitance.py`` and ``tests/test_findings.py``
        (the rule just past its midpoint on either side).
+
+Findings after the second landing
+---------------------------------
+
+These were found with independent decks and by trying the landed work as a
+new user would, not in a review round of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 29 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - J1
+     - sg13g2_ebufn_2's enable and disable arcs were left out at every
+       corner after three passes of refinement. Near the slow-slew corner
+       the enable delay crosses zero and grows with the logarithm of the
+       load (230 to 375 ps per e-fold), so loads 1.31 times apart still
+       missed by up to 11.7 ps.
+     - high
+     - Built. ``imzed refine`` stops after six passes, a count kept in the
+       grids file, and a table that still misses goes on from its last
+       pass. A table that passes refinement but misses an unseen point
+       gets the geometric midpoint of the interval that holds the miss
+       (``imzed refine --unseen REPORT``) and is refined again.
+     - ``tests/test_refine.py``: a table stops after exactly six passes and
+       is never written, a seventh pass is refused, refinement goes on from
+       pass 1 and from pass 3, and an unseen miss adds the midpoint of its
+       interval in either axis or both. The passes and values added per
+       table are in the README, section Grids.
+   * - J2
+     - The sky130 ff and ss corners miss the kit median (15.36% and
+       17.08%) while every unseen point at ff passes.
+     - medium
+     - No fix in the decks, which are not the cause. Both corners stay out
+       of the written libraries and stand in ``signoff/pending`` with
+       their medians and the cause, which ``doc/kit_corners.rst`` gives.
+     - ``python3 -m imzed.audit.spread --kit sky130hd`` and its committed
+       report ``reports/kit_corner_spread.sky130hd.md``, and
+       ``tests/test_spread.py``, whose one point is checked against the
+       hand-written deck ``tests/cases/inv_1_tt_point.sp``.
+   * - J3
+     - ``imzed characterise`` run outside the repository root silently
+       uses the kit's grids, refuses the cell and exits 0. A negative grid
+       load also exits 0.
+     - high
+     - Not built yet. Held by ``imzed:repair:silent-exit``.
+     - none yet
+   * - J4
+     - The audit compares the kit's three-state tables with Imzed's at
+       equal index, but each library's own Z capacitance enters the index
+       that a timing run reads, so the error mixes in the capacitance
+       difference.
+     - medium
+     - Not built yet. Held by ``imzed:audit:equal-external-load``.
+     - none yet

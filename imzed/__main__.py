@@ -45,6 +45,13 @@ def main(argv=None):
                                  help="take the unseen-point verdicts from the committed reports in this folder")
             command.add_argument("--run-unseen", action="append", metavar="CELL",
                                  help="with --unseen-from, run the unseen-point check of this cell all the same")
+        if name == "refine":
+            command.add_argument("--unseen", metavar="REPORT",
+                                 help="first add the midpoint of each interval that holds a missed point of this "
+                                      "unseen-point report, and refine those tables again")
+            command.add_argument("--judge", action="store_true",
+                                 help="measure the midpoints of finished tables again and record their worst, "
+                                      "leaving the grids as they are")
         if name == "audit":
             command.add_argument("--libs", help="folder of the written libraries (default: OUT/lib)")
             command.add_argument("--signoff", default="build/signoff",

@@ -48,7 +48,8 @@ class Segment:
     echoes: list = field(default_factory=list)
 
 
-def parse_output(stdout: str, stderr: str = "") -> list[Segment]:
+def parse_output(stdout: str, stderr: str = "", quiet=()) -> list[Segment]:
+    known = KNOWN + list(quiet)
     segments = [Segment("start")]
     for number, raw in enumerate(stdout.splitlines(), 1):
         line = raw.strip()
@@ -75,7 +76,7 @@ def parse_output(stdout: str, stderr: str = "") -> list[Segment]:
             segments[-1].failed.setdefault(match.group(1).lower(), line)
             continue
 
-        if any(pattern.match(line) for pattern in KNOWN):
+        if any(pattern.match(line) for pattern in known):
             continue
         raise RunError(f"unrecognised ngspice output at line {number}: {raw!r}")
 
@@ -86,7 +87,7 @@ def parse_output(stdout: str, stderr: str = "") -> list[Segment]:
         if match:
             segments[-1].failed.setdefault(match.group(1).lower(), line)
             continue
-        if any(pattern.match(line) for pattern in KNOWN) or re.match(r"^ngspice-\d+ done$", line):
+        if any(pattern.match(line) for pattern in known) or re.match(r"^ngspice-\d+ done$", line):
             continue
         raise RunError(f"unrecognised ngspice error output at line {number}: {raw!r}")
     return segments

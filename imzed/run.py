@@ -26,6 +26,8 @@ class Deck:
     text: str
     spiceinit: list[str]
     env: dict
+    # further ngspice output lines that this deck's models are known to print
+    quiet: tuple = ()
 
 
 def expand(path: str, env: dict) -> str:
@@ -165,7 +167,7 @@ def simulate(deck: Deck, folder: Path) -> dict:
     if done.returncode != 0:
         tail = "; ".join(output.strip().splitlines()[-3:])
         raise RunError(f"ngspice exited with {done.returncode}: {tail}")
-    segments = parse_output(done.stdout, done.stderr)
+    segments = parse_output(done.stdout, done.stderr, deck.quiet)
     return {"segments": [segment.__dict__ for segment in segments]}
 
 

@@ -117,3 +117,17 @@ def test_missing_include_fails(tmp_path):
     deck.text = deck.text.replace(str(tmp_path / "stage.spice"), str(tmp_path / "none.spice"))
     with pytest.raises(RunError, match="not found"):
         deck_key(deck)
+
+
+def test_quiet_lines_are_accepted_only_where_a_deck_names_them():
+    import re
+
+    from imzed.measure import RunError, parse_output
+
+    warning = "Warning: m=xx on .subckt line will override multiplier m hierarchy!"
+    pattern = re.compile(r"^Warning: m=xx on \.subckt line will override multiplier m hierarchy!$")
+    assert parse_output("", warning, (pattern,))
+    with pytest.raises(RunError, match="unrecognised"):
+        parse_output("", warning)
+    with pytest.raises(RunError, match="unrecognised"):
+        parse_output(warning)

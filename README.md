@@ -85,7 +85,9 @@ A disable arc starts with the output driven to a rail through the enabled cell, 
 
 ## Grids
 
-Each table starts on the kit's own index values for its arc, with the loads below the three-state pin's own capacitance raised to it (`imzed grid --kit KIT --corner CORNER --cell CELL`, which replaces only the tables of the cells and corners named). `imzed refine --kit KIT --corner CORNER` then measures every interval at its geometric midpoint, in each axis and in both, and adds the midpoint to the index where bilinear interpolation misses the direct run by more than 5% or 2 ps, whichever is larger. Arcs that share one table of the file (the `when` arcs of an input with their default arc, both senses of a non-unate input) are judged together, and the midpoints that any of them needs are added. It stops after three passes, and a table refined once is not refined again. Every pass is written to the file as it ends, so a refinement that is cut short goes on from its last pass. The result is committed in `grids/sky130hd.toml` and `grids/ihp-sg13g2.toml`, and characterisation, CI included, measures on those grids without searching again. A table that still misses after three passes is marked so in the file, and `imzed characterise` leaves its arc out and lists it.
+Each table starts on the kit's own index values for its arc, with the loads below the three-state pin's own capacitance raised to it (`imzed grid --kit KIT --corner CORNER --cell CELL`, which replaces only the tables of the cells and corners named). `imzed refine --kit KIT --corner CORNER` then measures every interval at its geometric midpoint, in each axis and in both, and adds the midpoint to the index where bilinear interpolation misses the direct run by more than 5% or 2 ps, whichever is larger. Arcs that share one table of the file (the `when` arcs of an input with their default arc, both senses of a non-unate input) are judged together, and the midpoints that any of them needs are added. It stops after six passes, a count, and each table keeps its count in the file as `passes`. A table refined to the end is not refined again, and one that still misses goes on from its last pass until it has had six. Every pass is written to the file as it ends, so a refinement that is cut short goes on from its last pass. Tables finished before the count was kept, when the limit was three passes, are counted as three. The refinement runs one deck per table and output edge, so that the tables of one cell run side by side.
+
+A table can pass refinement and still miss the unseen-point check, because the check's points lie at one half and three quarters of each interval on a linear scale, where refinement never tests. `imzed refine --kit KIT --corner CORNER --unseen REPORT` then adds the geometric midpoint of the interval that holds the worst missed point, in each axis where that point lies off the grid, and refines the table again from its last pass. `imzed characterise` afterwards runs the unseen-point check on the new grid, whose unseen points are new. The result is committed in `grids/sky130hd.toml` and `grids/ihp-sg13g2.toml`, and characterisation, CI included, measures on those grids without searching again. A table that still misses after six passes is marked so in the file, and `imzed characterise` leaves its arc out and lists it.
 
 ## Own checks
 
