@@ -119,15 +119,15 @@ Faults in the plan
        measures on the committed grids without searching. At tt it added 4
        index values to einvp_1's A to Z table (two passes), 5 to its enable
        table (three passes) and 2 to ebufn_2's disable table (two passes).
-       A table refined once is not refined again, so that none gets more
-       than three passes. Even on the committed grids the whole of Release 1
-       does not fit the CI budget, so CI characterises the sample of
-       ``.ci/sample.toml`` (every cell at the typical corner, ebufn_2 at
-       every corner) and ``signoff`` judges the committed libraries, as the
+       A table refined to the end is not refined again, and none gets more
+       than six passes (three before J1). Even on the committed grids the
+       whole of Release 1 does not fit the CI budget, so CI characterises
+       the sample of ``.ci/sample.toml`` (every cell at every written
+       corner) and ``signoff`` judges the committed libraries, as the
        architecture plan, section CI and budgets, allows.
      - ``tests/test_refine.py`` tests the choice of midpoints on tables whose
        corners all differ, cases just past 5% and 2 ps, and a table that
-       still misses after three passes, which is left out. The CI wall time
+       still misses after six passes, which is left out. The CI wall time
        is recorded in the closing note of each stage.
    * - F8
      - A transient on the pin with the driver on measures contention current

@@ -2,8 +2,9 @@ Kit corners unlike the device models
 ====================================
 
 The sky130hd ff and ss libraries miss the kit median (15.36% at ff and
-17.08% at ss, against a bound of 10% and 8.68% at tt), although every
-three-state table of the four cells at ff passed the unseen-point check. The
+20.80% at ss, against a bound of 10% and 8.68% at tt), although every
+three-state table of the four cells passed the unseen-point check at both
+corners. The
 tables agree with ngspice and disagree with the kit's. This note gives the
 cause, measured on cells that Imzed does not characterise.
 

@@ -357,14 +357,19 @@ def split_unseen_misses(report: Path, kit_name: str, corner: str, by_key: dict, 
         key = (parts[2], corner, parts[3], parts[4], parts[5])
         if key not in keys:
             continue
-        match = re.search(r"worst at slew (\S+) load (\S+):", detail)
+        match = re.search(r"(\d+) misses, .*worst at slew (\S+) load (\S+):", detail)
         if not match:
-            raise ValueError(f"{report}: no worst point in the line of {name}")
+            raise ValueError(f"{report}: no miss count or worst point in the line of {name}")
+
+        # a line that failed on missing or unreadable points has nothing that a finer grid mends
+        if int(match.group(1)) == 0:
+            say(f"{name}: failed without a miss, no interval to refine: {detail}")
+            continue
         table = by_key[key]
         if passes_run(table) >= PASSES:
             say(f"{name}: no pass left to refine the interval of its unseen miss")
             continue
-        point = (float(match.group(1)), float(match.group(2)))
+        point = (float(match.group(2)), float(match.group(3)))
         added = 0
         for axis, value in zip(("index_1", "index_2"), point):
             middle = interval_midpoint(table[axis], value)

@@ -321,7 +321,7 @@ def test_garbled_unseen_report_fails(tmp_path):
     with pytest.raises(EvidenceError, match="unparsed"):
         split_unseen_misses(garbled, "sky130hd", "tt", by_key, set(by_key))
     no_point = unseen_report(tmp_path / "no_point.txt", [FAIL.split("; worst")[0]])
-    with pytest.raises(ValueError, match="no worst point"):
+    with pytest.raises(ValueError, match="no miss count or worst point"):
         split_unseen_misses(no_point, "sky130hd", "tt", by_key, set(by_key))
     with pytest.raises(EvidenceError, match="cannot read"):
         split_unseen_misses(tmp_path / "missing.txt", "sky130hd", "tt", by_key, set(by_key))
@@ -356,3 +356,12 @@ def test_worst_midpoint_is_the_largest_share_in_either_order(first, second):
     table = dict(note="kit index", index_1=list(INDEX_1), index_2=list(INDEX_2))
     done, message = record_pass(table, fine_1, fine_2, tables)
     assert done and table["worst"].startswith(f"{share:.2f} of its bound")
+
+
+def test_unseen_failure_without_a_miss_adds_nothing(tmp_path):
+    table = grid_table(passes=2)
+    by_key = {("cell", "tt", "Z", "TE_B", "three_state_disable"): table}
+    line = FAIL.format(slew=0.025, load=0.013).replace("1 misses, 0 missing", "0 misses, 3 missing")
+    report = unseen_report(tmp_path / "unseen.txt", [line])
+    assert split_unseen_misses(report, "sky130hd", "tt", by_key, set(by_key)) == 0
+    assert table["index_1"] == [0.01, 0.04, 0.16] and not is_open(table)

@@ -87,7 +87,28 @@ A disable arc starts with the output driven to a rail through the enabled cell, 
 
 Each table starts on the kit's own index values for its arc, with the loads below the three-state pin's own capacitance raised to it (`imzed grid --kit KIT --corner CORNER --cell CELL`, which replaces only the tables of the cells and corners named). `imzed refine --kit KIT --corner CORNER` then measures every interval at its geometric midpoint, in each axis and in both, and adds the midpoint to the index where bilinear interpolation misses the direct run by more than 5% or 2 ps, whichever is larger. Arcs that share one table of the file (the `when` arcs of an input with their default arc, both senses of a non-unate input) are judged together, and the midpoints that any of them needs are added. It stops after six passes, a count, and each table keeps its count in the file as `passes`. A table refined to the end is not refined again, and one that still misses goes on from its last pass until it has had six. Every pass is written to the file as it ends, so a refinement that is cut short goes on from its last pass. Tables finished before the count was kept, when the limit was three passes, are counted as three. The refinement runs one deck per table and output edge, so that the tables of one cell run side by side.
 
-A table can pass refinement and still miss the unseen-point check, because the check's points lie at one half and three quarters of each interval on a linear scale, where refinement never tests. `imzed refine --kit KIT --corner CORNER --unseen REPORT` then adds the geometric midpoint of the interval that holds the worst missed point, in each axis where that point lies off the grid, and refines the table again from its last pass. `imzed characterise` afterwards runs the unseen-point check on the new grid, whose unseen points are new. The result is committed in `grids/sky130hd.toml` and `grids/ihp-sg13g2.toml`, and characterisation, CI included, measures on those grids without searching again. A table that still misses after six passes is marked so in the file, and `imzed characterise` leaves its arc out and lists it.
+A table can pass refinement and still miss the unseen-point check, because the check's points lie at one half and three quarters of each interval on a linear scale, where refinement never tests. `imzed refine --kit KIT --corner CORNER --unseen REPORT` then adds the geometric midpoint of the interval that holds the worst missed point, in each axis where that point lies off the grid, and refines the table again from its last pass. `imzed characterise` afterwards runs the unseen-point check on the new grid, whose unseen points are new.
+
+`imzed refine --kit KIT --corner CORNER --judge` measures the geometric midpoints of the finished tables again, without changing their grids, and records the worst of them in the file as `worst`, as a share of the bound of 5% or 2 ps.
+
+The tables below had missed refinement or an unseen point before the limit was raised to six passes. Their final grids come from `imzed refine --kit ihp-sg13g2 --corner CORNER --cell ebufn_2` at fast, typ and slow and `imzed refine --kit sky130hd --corner ss --cell CELL`, with `--unseen` on the sg13g2 fast and typ disable tables, on the ss disable tables of ebufn_2 and einvp_1, and on einvn_8's ss A to Z and enable tables, which missed the unseen-point check by 1.17 and 1.05 of the bound on their first characterisation. The last column comes from `--judge` on the same grids, whose decks were served from the cache of the refinement's last pass. Passes count every pass a table has had. The sg13g2 fast disable table had been finished before the count was kept and is counted from three.
+
+| kit | corner | cell | table | passes | values added | grid | worst midpoint |
+|---|---|---|---|---|---|---|---|
+| ihp-sg13g2 | fast | sg13g2_ebufn_2 | TE_B three_state_enable | 6 | 8 | 16 x 18 | 0.90 of its bound, cell_rise -1.795 ps at 0.759 ns, 8.92 fF |
+| ihp-sg13g2 | fast | sg13g2_ebufn_2 | TE_B three_state_disable | 4 | 1 | 8 x 9 | 0.82, cell_fall -1.636 ps at 1.780 ns, 22.98 fF |
+| ihp-sg13g2 | typ | sg13g2_ebufn_2 | TE_B three_state_enable | 5 | 5 | 13 x 16 | 0.98, cell_rise -2.247 ps at 2.507 ns, 15.20 fF |
+| ihp-sg13g2 | typ | sg13g2_ebufn_2 | TE_B three_state_disable | 5 | 2 | 11 x 12 | 0.84, cell_fall -1.678 ps at 0.459 ns, 10.13 fF |
+| ihp-sg13g2 | slow | sg13g2_ebufn_2 | TE_B three_state_enable | 5 | 1 | 10 x 12 | 0.98, cell_rise -10.765 ps at 2.507 ns, 13.07 fF |
+| ihp-sg13g2 | slow | sg13g2_ebufn_2 | TE_B three_state_disable | 4 | 0 | 8 x 11 | 0.92, cell_fall +2.517 ps at 0.130 ns, 5.80 fF |
+| sky130hd | ss | ebufn_2 | TE_B three_state_disable | 4 | 2 | 10 x 10 | 0.93, cell_fall +1.881 ps at 0.375 ns, 5.50 fF |
+| sky130hd | ss | einvn_8 | A combinational | 4 | 5 | 12 x 11 | 0.78, cell_fall -2.296 ps at 2.299 ns, 19.20 fF |
+| sky130hd | ss | einvn_8 | TE_B three_state_enable | 3 | 1 | 10 x 7 | 1.00 (within), cell_rise -85.185 ps at 3.859 ns, 149.4 fF |
+| sky130hd | ss | einvn_8 | TE_B three_state_disable | 3 | 4 | 12 x 10 | 0.87, cell_fall -1.748 ps at 1.370 ns, 111.7 fF |
+| sky130hd | ss | einvp_1 | TE three_state_enable | 4 | 0 | 11 x 10 | 0.91, cell_fall -37.224 ps at 5 ns, 16.51 fF |
+| sky130hd | ss | einvp_1 | TE three_state_disable | 4 | 2 | 9 x 9 | 0.75, cell_rise +3.037 ps at 0.375 ns, 3.10 fF |
+
+Values added counts the index values added in this round, by refinement and by `--unseen` together. The sg13g2 slow disable table and the einvp_1 enable table passed on the first pass of this round, on the values that the last pass of the earlier round had added. The result is committed in `grids/sky130hd.toml` and `grids/ihp-sg13g2.toml`, and characterisation, CI included, measures on those grids without searching again. A table that still misses after six passes is marked so in the file, and `imzed characterise` leaves its arc out and lists it.
 
 ## Own checks
 
@@ -109,29 +130,36 @@ The unseen-point check runs one deck per cell, arc and output edge. Each deck me
 
 ## Accuracy
 
-The figures below come from `signoff run` on both configurations and from the committed unseen-point reports in `reports/unseen/`, written by `imzed characterise --kit KIT --corner CORNER` and copied by `make samples`. The unseen-point reports were written again when the check was split into one deck per arc and edge, by a run that rebuilt every committed library byte for byte.
+The figures below come from `signoff run` on both configurations and from the committed unseen-point reports in `reports/unseen/`, written by `imzed characterise --kit KIT --corner CORNER` and copied by `make samples`. The SG13G2 figures come from the libraries and reports that the six-pass refinement made possible, and `signoff run signoff/sg13g2.toml` on them. The sky130hd tt figures were not measured again, because none of its tables changed.
 
 | kit | corner | kit median error (`signoff` reference) | bound |
 |---|---|---|---|
 | sky130hd | tt | 8.68% (`kit_median_error_tt_extracted_pct`) | 10% |
-| ihp-sg13g2 | fast | 3.56% (`kit_median_error_fast_plain_pct`) | 25% |
-| ihp-sg13g2 | typ | 3.50% (`kit_median_error_typ_plain_pct`) | 25% |
-| ihp-sg13g2 | slow | 2.72% (`kit_median_error_slow_plain_pct`) | 25% |
+| ihp-sg13g2 | fast | 5.06% (`kit_median_error_fast_plain_pct`) | 25% |
+| ihp-sg13g2 | typ | 4.56% (`kit_median_error_typ_plain_pct`) | 25% |
+| ihp-sg13g2 | slow | 3.19% (`kit_median_error_slow_plain_pct`) | 25% |
 | sky130hd | ff | 15.36%, corner left out | 10% |
-| sky130hd | ss | 17.08%, corner left out | 10% |
+| sky130hd | ss | 20.80%, corner left out | 10% |
+
+The SG13G2 medians rose from 3.56%, 3.50% and 2.72% when the enable and disable arcs were added, since `signoff` now compares the enable tables with the kit's too.
 
 | kit | corner | cell | three-state tables | worst point, against its bound of 5% or 2 ps |
 |---|---|---|---|---|
-| ihp-sg13g2 | fast | sg13g2_ebufn_2 | 6; 1 missed, arc left out | +8.07%, +2.198 ps (1.10 of its bound) on TE_B/three_state_disable cell_fall |
-| ihp-sg13g2 | slow | sg13g2_ebufn_2 | 4 | +3.63%, +7.914 ps (0.73 of its bound) on A/combinational rise_transition |
-| ihp-sg13g2 | typ | sg13g2_ebufn_2 | 4 | +3.38%, +4.772 ps (0.68 of its bound) on A/combinational rise_transition |
+| ihp-sg13g2 | fast | sg13g2_ebufn_2 | 10 | -4.59%, -1.814 ps (0.91 of its bound) on TE_B/three_state_enable cell_rise |
+| ihp-sg13g2 | typ | sg13g2_ebufn_2 | 10 | -4.56%, -2.682 ps (0.91 of its bound) on TE_B/three_state_enable cell_rise |
+| ihp-sg13g2 | slow | sg13g2_ebufn_2 | 10 | +4.60%, +2.467 ps (0.92 of its bound) on TE_B/three_state_disable cell_fall |
 | sky130hd | tt | ebufn_2 | 10 | -4.23%, -14.158 ps (0.85 of its bound) on TE_B/three_state_enable cell_rise |
 | sky130hd | tt | einvp_1 | 10 | -4.36%, -5.042 ps (0.87 of its bound) on TE/three_state_enable cell_fall |
 | sky130hd | tt | einvn_8 | 10 | +3.89%, +1.957 ps (0.78 of its bound) on TE_B/three_state_disable cell_fall |
+| sky130hd | ss, left out | ebufn_2 | 10 | -4.78%, -38.148 ps (0.96 of its bound) on A/combinational cell_rise |
+| sky130hd | ss, left out | einvp_1 | 10 | +4.65%, +3.875 ps (0.93 of its bound) on A/combinational rise_transition |
+| sky130hd | ss, left out | einvn_8 | 10 | -4.60%, -85.819 ps (0.92 of its bound) on TE_B/three_state_enable cell_rise |
 
-Every arc that misses a bound is left out of its library and stands in `signoff/pending` with its measured error. In this run these are the enable and disable arcs of sg13g2_ebufn_2 at every corner, which still miss after three passes of refinement or miss the unseen-point check by 0.2 ps (the disable arc at fast). At the typical corner the sg13g2_ebufn_2 library therefore holds the A to Z arc only.
+Three-state arcs are now written at sky130hd tt and at the SG13G2 fast, typ and slow corners. Every arc that misses a bound is left out of its library and stands in `signoff/pending` with its measured error. No written corner has such an arc now.
 
-The sky130hd ff and ss corners miss the kit median (15.36% and 17.08%, measured by `signoff run signoff/sky130hd.toml` on the libraries of `imzed characterise --kit sky130hd --corner ff` and `--corner ss`), so their libraries are left out and both corners stand in `signoff/pending`. At ff every three-state table of the four cells passed the unseen-point check, so the tables agree with ngspice and disagree with the kit's. The cause is not found yet. At ss the enable arc of einvp_1 still missed after refinement, the disable arc of ebufn_2 missed the unseen-point check by 0.27 ps, and einvn_8 was not characterised, because its refinement was stopped after the first pass.
+The sky130hd ff and ss corners miss the kit median, so their libraries are left out and both corners stand in `signoff/pending`. The ff figure comes from `signoff run signoff/sky130hd.toml` on the libraries of `imzed characterise --kit sky130hd --corner ff`, in an earlier round. The ss figure, 20.80% over 4620 entries with einvn_8 furthest at 31.3%, comes from `signoff run --only reference` on a copy of `signoff/sky130hd.toml` whose ss corner names the libraries of `imzed characterise --kit sky130hd --corner ss` of this round, every cell and arc of which is now written. It was 17.08% before einvn_8 was characterised at ss. At ff every three-state table of the four cells passed the unseen-point check, and at ss all 30 three-state tables of the three cells pass it, so the tables agree with ngspice and disagree with the kit's.
+
+The cause is the device models. The kit's ff and ss tables spread from tt further than the models that Imzed and `signoff` simulate with (`libs.tech/combined`), and about as far as the older `libs.tech/ngspice` set. `python3 -m imzed.audit.spread --kit sky130hd` shows it on the kit's own inv_1 and buf_1, which are not three-state cells, at three points of the kit's own table per corner. Relative to tt, the kit's ff tables are 5% to 16% faster than the combined models make them and its ss tables 3% to 21% slower, while on the older set the same ratios lie within 0.97 to 1.05 at ff and 0.88 to 1.07 at ss. The older set is no cure, because it already differs from the kit by up to 27% at tt. `doc/kit_corners.rst` gives the comparison, and `reports/kit_corner_spread.sky130hd.md` is the generated report.
 
 ## Audit
 
@@ -173,12 +201,12 @@ On every sky130 pin the kit's value lies at about half the extracted driver-off 
 
 The audit prints a text histogram of the signed error per kit and arc class (data, enable, disable, capacitance) and writes the same as `build/reports/histogram.KIT.png`. Two figures are checked by a second method in the tests: the median of one arc against a hand calculation on three entries, and the histogram's bins against the CSV. The audit also recomputes `signoff`'s reference median from its entries and fails if it differs from `report.json`.
 
-`imzed audit --kit sky130hd --corner tt --libs lib` and `imzed audit --kit ihp-sg13g2 --corner fast --corner typ --corner slow --libs lib` on commit 85cf063 gave these actions and errors. The 16 missing arcs are the four `when` arcs of mux2i_1's A0 and A1, four tables each, which the kit folds into one arc per pin. The worst errors of the enable and disable classes are relative to delays near zero: the enable worst is einvp_1's TE to Z cell_fall at slew 1.5 ns and 3.08 fF, where the kit gives 25.9 ps and ngspice 0.008 ps.
+`imzed audit --kit sky130hd --corner tt --libs lib` on commit 85cf063 and `imzed audit --kit ihp-sg13g2 --corner fast --corner typ --corner slow --libs lib` on the libraries of this round gave these actions and errors. The 16 missing arcs are the four `when` arcs of mux2i_1's A0 and A1, four tables each, which the kit folds into one arc per pin. The worst errors of the enable and disable classes are relative to delays near zero: the enable worst is einvp_1's TE to Z cell_fall at slew 1.5 ns and 3.08 fF, where the kit gives 25.9 ps and ngspice 0.008 ps.
 
 | kit | rows | missing arc | capacitance from a netlist without junctions or wiring | re-characterise | disable convention differs | none |
 |---|---|---|---|---|---|---|
 | sky130hd (tt) | 68 | 16 | 6 | 25 | 6 | 26 |
-| ihp-sg13g2 (fast, typ, slow) | 114 | 0 | 0 | 2 | 2 | 112 |
+| ihp-sg13g2 (fast, typ, slow) | 114 | 0 | 0 | 9 | 6 | 105 |
 
 No row raised missing disable arc, sense or when mismatch, or capacitance measured with the driver on. A row can carry several actions.
 
@@ -188,12 +216,12 @@ No row raised missing disable arc, sense or when mismatch, or capacitance measur
 | sky130hd | enable | 420 | +11.07% | +332075% |
 | sky130hd | disable | 210 | -72.00% | +2051% |
 | sky130hd | capacitance | 6 | -42.55% | -47.82% |
-| ihp-sg13g2 | data | 4046 | +2.31% | +28.51% |
-| ihp-sg13g2 | enable | 0 | | |
-| ihp-sg13g2 | disable | 91 | -77.14% | +2021% |
+| ihp-sg13g2 | data | 4046 | +2.31% | +28.43% |
+| ihp-sg13g2 | enable | 518 | +3.54% | +229.8% |
+| ihp-sg13g2 | disable | 259 | -83.61% | +2021% |
 | ihp-sg13g2 | capacitance | 6 | +12.35% | +41.78% |
 
-SG13G2 has no enable entries, and disable entries only at fast, because those arcs were left out at refinement before any table was measured.
+The SG13G2 rows come from `imzed audit --kit ihp-sg13g2 --corner fast --corner typ --corner slow --libs lib` on the libraries with the enable and disable arcs that six passes of refinement made possible, and its committed short findings `reports/findings.ihp-sg13g2.md` were written by that run. The sky130hd rows are those of commit 85cf063. The kit's sg13g2_ebufn_2 enable cell_fall tables (Z to 0) are slower than the measurement by a median 35%, 46% and 58% at fast, typ and slow, while its enable cell_rise tables differ by a median of 3.8% to 4.2% and its enable transition tables by at most 3.4%. A timing run on the kit's library is therefore pessimistic on the Z to 0 delay alone. Its disable tables lie 77% to 95% below Imzed's, which the convention explains: Imzed's disable delay runs until the released output has moved 10% of VDD on its pull resistor (`doc/disable_convention.rst`).
 
 ### Yosys mapping
 
@@ -218,9 +246,9 @@ The rows of the delval table for the X transitions come from the standard's tabl
 
 ## CI
 
-`.ci/run` installs what it uses, runs `make test`, and then characterises the fixed sample named in `.ci/sample.toml` from an empty cache: every cell at every corner whose libraries are committed. The whole characterisation of both kits does not fit the CI budget of 60 minutes on two cores (see Performance). The sample runs the unseen-point check again on every cell with a three-state output. A cell of the sample that is not run again takes its verdicts from the committed report `reports/unseen/KIT.CORNER.txt`, and CI fails unless the library just written is the very file that report judged (equal SHA-256).
+`.ci/run` installs what it uses, runs `make test`, and then characterises the fixed sample named in `.ci/sample.toml` from an empty cache: every cell at every corner whose libraries are committed. The whole characterisation of both kits does not fit the CI budget of 60 minutes on two cores (see Performance). The sample runs the unseen-point check again on every three-state cell of sky130hd tt and on sg13g2_ebufn_2 at typ. sg13g2_ebufn_2 at fast and slow is not run again, because its refined enable tables (16 x 18 and 10 x 12 entries) make each corner's check cost about 11 minutes of CI on two cores (the typ step took 895 s, against 215 s for fast without the check). With all three, CI on two cores would take about 3790 s, over its budget of 60 minutes. A cell of the sample that is not run again takes its verdicts from the committed report `reports/unseen/KIT.CORNER.txt`, and CI fails unless the library just written is the very file that report judged (equal SHA-256).
 
-CI then checks the pin capacitance of every committed library, and requires every committed library to have a passing line for each of its three-state tables in a committed unseen-point report that judged exactly that file (`imzed check --only evidence`). It runs `signoff run` on both configurations, which judge the committed libraries and hold the rebuilt sample equal to them, reads the failing Z items with `imzed.signoff_z`, and prints the pending list. Every committed library is in the sample, so CI runs the unseen-point check again on every committed three-state table. Last, CI maps `synth/bus_mux.v` onto the libraries of each corner it built, runs `imzed audit` on them with the short findings written to `build/reports/`, and has OpenSTA write and the own reader read the SDF of the bus design on the sky130hd tt libraries it built.
+CI then checks the pin capacitance of every committed library, and requires every committed library to have a passing line for each of its three-state tables in a committed unseen-point report that judged exactly that file (`imzed check --only evidence`). It runs `signoff run` on both configurations, which judge the committed libraries and hold the rebuilt sample equal to them, reads the failing Z items with `imzed.signoff_z`, and prints the pending list. Every committed library is in the sample and is rebuilt byte for byte. Last, CI maps `synth/bus_mux.v` onto the libraries of each corner it built, runs `imzed audit` on them with the short findings written to `build/reports/`, and has OpenSTA write and the own reader read the SDF of the bus design on the sky130hd tt libraries it built.
 
 ## Performance
 
@@ -241,6 +269,10 @@ The unseen-point decks took about 690 s of the 1325 s on c2b323a (52%), about 66
 Each instance of a deck sees one input edge, the one it measures (section Conventions), so a transient lasts one settling time instead of two. On ebufn_2 at tt this cut the characterisation deck from 87.3 s to 56.5 s (the pin-capacitance run is unchanged), and every table value of ebufn_2 and einvp_1 moved by at most 0.035% or 0.04 ps. SG13G2's PSP decks cost about the same per transistor and time step as sky130's, but their transients are longer, because the kit's slowest tables settle later.
 
 The whole Release 1 does not fit the CI budget, so CI runs the sample of `.ci/sample.toml` (section CI). Before the unseen-point check was split, the one deck of einvn_8 took 2536 s at tt and 4225 s at ff on its refined grids, with up to sixteen decks sharing the machine. Refinement is not run in CI. Its first pass took 808 s (ebufn_2 at ff) to 2263 s (ebufn_2 at ss) per cell, and a pass of einvn_8 at ss ran out of memory until every transient's vectors were destroyed once measured.
+
+The six-pass refinement made sg13g2_ebufn_2's enable tables 10 x 12 to 16 x 18 entries, and its characterisation deck grew from about 31 s to 212 s at typ in CI. On commit e70c7e0, whose sample ran the unseen-point check on sg13g2_ebufn_2 at typ alone, `.ci/run` took 2427 s on a fresh clone with an empty HOME under `taskset -c 0,1`, while other runs used the remaining six cores. Its steps took 96 s for `make test`, 947 s for sky130hd tt, 895 s for SG13G2 typ with the check and 215 s and 207 s for fast and slow without it, and under 60 s for the own checks, both `signoff` runs, the mappings, the audits and the SDF check together.
+
+Refinement decks now run one per table and output edge. A deck of a pass of sg13g2_ebufn_2's enable tables took 278 s to 503 s, and one of einvn_8 at ss 260 s to 1334 s, with up to sixteen decks sharing the eight cores.
 
 ## Pending list
 
