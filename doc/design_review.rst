@@ -444,8 +444,15 @@ new user would, not in a review round of the plan.
        uses the kit's grids, refuses the cell and exits 0. A negative grid
        load also exits 0.
      - high
-     - Not built yet. Held by ``imzed:repair:silent-exit``.
-     - none yet
+     - Built. Grids are read from the repository that holds the package,
+       or from ``--grids FILE``, and every table is checked before any
+       simulation. A command exits 1 when an item asked for is left out,
+       naming each last, and 2 with one line on standard error for bad
+       input.
+     - ``tests/test_command_line.py``: every bad input from a folder
+       outside the repository, loads of zero and of -1e-18, equal and
+       descending index values, NaN, a garbled grids file, and a run with
+       one refused cell beside a good one, which exits 1.
    * - J4
      - The audit compares the kit's three-state tables with Imzed's at
        equal index, but each library's own Z capacitance enters the index

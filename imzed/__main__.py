@@ -2,6 +2,7 @@
 
 import argparse
 import importlib
+import os
 import sys
 
 # command, help, module and function that runs it
@@ -31,15 +32,25 @@ def main(argv=None):
             command.add_argument("--state", action="append", metavar="INSTANCE/PIN=LEVEL",
                                  help="pin level that selects COND entries")
             continue
-        command.add_argument("--kit", required=True)
-        command.add_argument("--corner", action="append", required=True)
-        command.add_argument("--cell", action="append", help="short or full cell name (default: the configuration's)")
-        command.add_argument("--jobs", type=int)
-        command.add_argument("--out", default="build")
+        command.add_argument("--kit", required=True, help="sky130hd or ihp-sg13g2")
+        command.add_argument("--corner", action="append", required=True,
+                             help="a corner of the kit, repeated for several (sky130hd: ff, tt, ss; "
+                                  "ihp-sg13g2: fast, typ, slow)")
+        command.add_argument("--cell", action="append",
+                             help="short or full cell name, repeated for several (default: every cell of the release)")
+        command.add_argument("--outside-release", action="store_true",
+                             help="accept a kit cell that the release does not cover; its library says so")
+        command.add_argument("--jobs", type=int, metavar="N",
+                             help=f"ngspice processes at once, one thread each (default: every core this process "
+                                  f"may use, {default_jobs()} here)")
+        command.add_argument("--out", default="build", help="folder of everything written (default: build)")
+        command.add_argument("--grids", metavar="FILE",
+                             help="grids file to measure on (default: grids/KIT.toml of the repository)")
         if name == "check":
             command.add_argument("--only", choices=("unseen", "capacitance", "evidence"),
                                  help="run one check; evidence compares committed libraries with committed reports")
-            command.add_argument("--libs", help="folder of the libraries to check (default: OUT/lib)")
+            command.add_argument("--libs", help="folder of the libraries to check (default: OUT/lib, and the "
+                                                "repository's committed lib/ with --only evidence)")
         if name == "characterise":
             command.add_argument("--unseen-from", metavar="REPORTS",
                                  help="take the unseen-point verdicts from the committed reports in this folder")
@@ -61,7 +72,20 @@ def main(argv=None):
 
     arguments = parser.parse_args(argv)
     _, _, module, function = next(entry for entry in COMMANDS if entry[0] == arguments.command)
-    return getattr(importlib.import_module(module), function)(arguments)
+    runner = getattr(importlib.import_module(module), function)
+
+    # bad input ends in one line and status 2, as argparse does
+    from imzed.flow import GridError, UsageError
+    from imzed.kits import KitError
+    try:
+        return runner(arguments)
+    except (UsageError, GridError, KitError) as error:
+        print(f"imzed {arguments.command}: error: {error}", file=sys.stderr)
+        return 2
+
+
+def default_jobs() -> int:
+    return len(os.sched_getaffinity(0)) or 1
 
 
 if __name__ == "__main__":

@@ -1,35 +1,99 @@
 """Characterisation flow."""
 
 import json
+import math
+import re
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 from imzed.arcs import cell_arcs
 from imzed.characterise import TIMED, plan_cell
-from imzed.kits import get_kit
+from imzed.kits import get_kit, pdk_root
 from imzed.liberty.reader import read_kit
 from imzed.netlist import prepare
 from imzed.run import Pool
 
 CONFIGURATIONS = {"sky130hd": "signoff/sky130hd.toml", "ihp-sg13g2": "signoff/sg13g2.toml"}
 
+# the repository that holds this package, whatever the working folder
+ROOT = Path(__file__).resolve().parent.parent
+GRID_FIELDS = ("cell", "corner", "output", "related_pin", "timing_type", "index_1", "index_2")
+
+
+class UsageError(Exception):
+    """Bad command-line input, reported in one line."""
+
+
+class GridError(Exception):
+    pass
+
 
 def say(message: str):
     print(message, flush=True)
 
 
+def repository_path(relative) -> Path:
+    return ROOT / relative
+
+
 def configured_cells(kit) -> list[str]:
-    path = Path(CONFIGURATIONS[kit.name])
-    with path.open("rb") as handle:
-        return list(tomllib.load(handle)["library"]["cells"])
+    path = repository_path(CONFIGURATIONS[kit.name])
+    try:
+        with path.open("rb") as handle:
+            return list(tomllib.load(handle)["library"]["cells"])
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise UsageError(f"cannot read the cells of the release from {path}: {error}") from None
+
+
+def grids_path(kit) -> Path:
+    return Path(kit.grids_file) if kit.grids_file else repository_path(Path("grids") / f"{kit.name}.toml")
+
+
+def load_grids(path: Path, kit) -> list[dict]:
+    """Tables of a grids file, each checked before any simulation."""
+    if not path.is_file():
+        raise GridError(f"{path}: no committed grids for kit {kit.name}")
+    try:
+        tables = tomllib.loads(path.read_text()).get("table", [])
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise GridError(f"{path}: cannot read: {error}") from None
+    if not isinstance(tables, list):
+        raise GridError(f"{path}: 'table' must be an array of tables")
+    for number, table in enumerate(tables, 1):
+        check_grid_table(path, number, table, kit)
+    return tables
+
+
+def check_grid_table(path: Path, number: int, table, kit):
+    if not isinstance(table, dict):
+        raise GridError(f"{path}: table {number} is not a table")
+    missing = [name for name in GRID_FIELDS if name not in table]
+    where = f"{path}: table {number} ({' '.join(str(table.get(name, '?')) for name in GRID_FIELDS[:5])})"
+    if missing:
+        raise GridError(f"{where}: no {', '.join(missing)}")
+    if table["corner"] not in kit.corners:
+        raise GridError(f"{where}: corner {table['corner']!r} is not one of {', '.join(kit.corners)}")
+    if table["timing_type"] not in TIMED:
+        raise GridError(f"{where}: timing_type {table['timing_type']!r} is not one of {', '.join(TIMED)}")
+    for axis in ("index_1", "index_2"):
+        values = table[axis]
+        if not isinstance(values, list) or not values:
+            raise GridError(f"{where}: {axis} must be a list of numbers")
+        for value in values:
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise GridError(f"{where}: {axis} value {value!r} is not a number")
+            if not math.isfinite(value):
+                raise GridError(f"{where}: {axis} value {value} is not finite")
+            if not value > 0:
+                raise GridError(f"{where}: {axis} value {value:g} is not positive")
+        for low, high in zip(values, values[1:]):
+            if not high > low:
+                raise GridError(f"{where}: {axis} is not strictly increasing at {low:g}, {high:g}")
 
 
 def committed_grids(kit) -> dict:
-    path = Path("grids") / f"{kit.name}.toml"
-    if not path.is_file():
-        return {}
-    with path.open("rb") as handle:
-        tables = tomllib.load(handle).get("table", [])
+    tables = load_grids(grids_path(kit), kit)
     return {(table["cell"], table["corner"], table["output"], table["related_pin"], table["timing_type"]):
             (table["index_1"], table["index_2"], table.get("misses")) for table in tables}
 
@@ -89,23 +153,71 @@ def plan_corner(kit, corner, cells, out: Path, grids=None, override=None, pool=N
     return kit_library, plans, skipped
 
 
-def command_setup(arguments):
-    """Kit, output folder, full cell names and worker pool of a command."""
+def command_setup(arguments, need_grids=True):
+    """Kit, output folder, full cell names and worker pool of a command, with its input checked."""
     kit = get_kit(arguments.kit)
-    out = Path(arguments.out)
-    cells = [kit.full_name(cell) for cell in (arguments.cell or configured_cells(kit))]
-    return kit, out, cells, Pool(root=out, jobs=arguments.jobs)
+    for corner in arguments.corner:
+        kit.corner(corner)
+    root = pdk_root()
+    if not root.is_dir():
+        raise UsageError(f"PDK_ROOT {root} is not a folder")
+    for corner in arguments.corner:
+        if not kit.liberty_path(corner).is_file():
+            raise UsageError(f"PDK_ROOT {root} holds no {kit.liberty_path(corner).relative_to(root)}")
+    cells = release_cells(kit, arguments.corner[0], arguments.cell, getattr(arguments, "outside_release", False))
+
+    # check the grids file before any simulation
+    grids = getattr(arguments, "grids", None)
+    if grids:
+        kit = replace(kit, grids_file=str(Path(grids).resolve()))
+    if need_grids or grids_path(kit).is_file():
+        load_grids(grids_path(kit), kit)
+
+    jobs = getattr(arguments, "jobs", None)
+    if jobs is not None and jobs < 1:
+        raise UsageError(f"--jobs {jobs}: give at least 1")
+    return kit, Path(arguments.out), cells, Pool(root=Path(arguments.out), jobs=jobs)
+
+
+def kit_cell_names(kit, corner: str) -> set[str]:
+    text = kit.liberty_path(corner).read_text(errors="replace")
+    return set(re.findall(r"^\s*cell\s*\(\s*\"?([\w]+)\"?\s*\)", text, re.MULTILINE))
+
+
+def release_cells(kit, corner: str, asked, outside_release=False) -> list[str]:
+    """Full names of the cells asked for, refusing any that the release of the kit does not cover."""
+    release = configured_cells(kit)
+    if not asked:
+        return release
+    short = ", ".join(cell.removeprefix(kit.prefix) for cell in release)
+    in_kit = None
+    cells = []
+    for cell in asked:
+        name = kit.full_name(cell)
+        if name not in release:
+            in_kit = in_kit if in_kit is not None else kit_cell_names(kit, corner)
+            if name not in in_kit:
+                raise UsageError(f"unknown cell {cell} for kit {kit.name}; the release covers {short}")
+            if not outside_release:
+                raise UsageError(f"{name} is a kit cell outside the release of {kit.name} ({short}); "
+                                 f"give --outside-release to characterise it all the same")
+        cells.append(name)
+    return cells
+
+
+def outside_cells(kit, cells) -> set[str]:
+    return set(cells) - set(configured_cells(kit))
 
 
 def left_out_report(out: Path, kit, corner: str) -> Path:
     return out / "reports" / f"left_out.{kit.name}.{corner}.txt"
 
 
-def write_result(out: Path, kit, corner: str, kit_library, result: dict, command: str):
+def write_result(out: Path, kit, corner: str, kit_library, result: dict, command: str, note: str = ""):
     from imzed.library import write_cell
 
     results = out / "results" / kit.name / corner
     results.mkdir(parents=True, exist_ok=True)
     (results / f"{result['cell']}.json").write_text(json.dumps(result, indent=1))
-    path = write_cell(out, kit, corner, result["cell"], kit_library, result, command)
+    path = write_cell(out, kit, corner, result["cell"], kit_library, result, command, note)
     say(f"wrote {path}")

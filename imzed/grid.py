@@ -5,7 +5,7 @@ from pathlib import Path
 
 from imzed.arcs import cell_arcs
 from imzed.characterise import Conventions, collect, plan_cell
-from imzed.flow import command_setup, say
+from imzed.flow import command_setup, grids_path, say
 from imzed.liberty.reader import read_kit
 from imzed.netlist import prepare
 
@@ -22,7 +22,7 @@ def lift_index(index: list[float], floor: float) -> list[float]:
 
 
 def grid_command(arguments) -> int:
-    kit, out, cells, pool = command_setup(arguments)
+    kit, out, cells, pool = command_setup(arguments, need_grids=False)
     tables = []
     for corner in arguments.corner:
         kit_library = read_kit(kit, corner, cells)
@@ -50,7 +50,7 @@ def grid_command(arguments) -> int:
     # replace the tables of these cells and corners, keep the others
     from imzed.refine import read_grids, write_grids
 
-    path = Path("grids") / f"{kit.name}.toml"
+    path = grids_path(kit)
     path.parent.mkdir(exist_ok=True)
     kept = []
     if path.is_file():

@@ -31,6 +31,8 @@ class Kit:
     power: dict
     corners: dict = field(default_factory=dict)
     env: dict = field(default_factory=dict)
+    # a grids file other than the repository's, from --grids
+    grids_file: str | None = None
 
     def corner(self, name: str) -> Corner:
         if name not in self.corners:

@@ -12,7 +12,7 @@ from string import Template
 from imzed.accuracy import check_grid, compare_table, relative_error
 from imzed.characterise import (DECKS, DELAYS, FIRST_EDGE, TABLES, TIME_STEP, Conventions, collect, fill,
                                 plan_cell, port_nodes, rail, subckt_ports, template)
-from imzed.flow import arc_name, command_setup, plan_corner, say
+from imzed.flow import UsageError, arc_name, command_setup, plan_corner, repository_path, say
 from imzed.liberty.reader import read_kit, read_kit_liberty
 from imzed.measure import RunError, Segment, echo_values
 from imzed.run import Deck, Pool
@@ -279,7 +279,7 @@ def evidence_checks(kit, corner: str, cells: list, lib_dir: Path, report: Path) 
         path = lib_dir / kit.name / corner / f"{cell}.lib"
         item = f"{kit.name}/{corner}/{cell}/evidence"
         if not path.is_file():
-            found.append((item, False, f"no committed library {path}"))
+            found.append((item, False, f"no library {path} (from --libs, or the repository's lib/ without it)"))
             continue
         if digests.get(cell) != library_digest(path):
             found.append((item, False, f"{report} judged another version of {path} "
@@ -299,15 +299,24 @@ def evidence_checks(kit, corner: str, cells: list, lib_dir: Path, report: Path) 
 
 def run_checks(arguments) -> int:
     kit, out, cells, pool = command_setup(arguments)
-    lib_dir = Path(arguments.libs) if arguments.libs else out / "lib"
+
+    # evidence judges the committed libraries, every other check the ones just written
+    if arguments.libs:
+        lib_dir = Path(arguments.libs)
+    else:
+        lib_dir = repository_path("lib") if arguments.only == "evidence" else out / "lib"
+    say(f"reading libraries from {lib_dir}")
     lines = []
     for corner in arguments.corner:
         if arguments.only == "evidence":
-            lines += evidence_checks(kit, corner, cells, lib_dir, Path("reports") / "unseen" / f"{kit.name}.{corner}.txt")
+            lines += evidence_checks(kit, corner, cells, lib_dir,
+                                     repository_path(Path("reports") / "unseen" / f"{kit.name}.{corner}.txt"))
             continue
         libraries = {}
         for cell in cells:
             path = lib_dir / kit.name / corner / f"{cell}.lib"
+            if not path.is_file():
+                raise UsageError(f"no library {path}; libraries are read from --libs, or from OUT/lib without it")
             libraries[cell] = read_kit_liberty(path, [cell])
         kit_library = read_kit(kit, corner, cells)
         if arguments.only in (None, "unseen"):

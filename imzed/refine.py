@@ -10,7 +10,7 @@ from types import SimpleNamespace
 
 from imzed.accuracy import allowed_error
 from imzed.characterise import DELAYS, TABLES, TIMED, Conventions, collect, plan_cell
-from imzed.flow import arc_name, command_setup, plan_corner, say
+from imzed.flow import arc_name, command_setup, grids_path, plan_corner, say
 from imzed.grid import toml_value
 from imzed.interp import interpolate
 
@@ -229,7 +229,7 @@ def write_grids(path: Path, header: list[str], tables: list[dict]):
 
 def refine_command(arguments) -> int:
     kit, out, cells, pool = command_setup(arguments)
-    path = Path("grids") / f"{kit.name}.toml"
+    path = grids_path(kit)
     _, tables = read_grids(path)
     by_key = {grid_key(table): table for table in tables}
 
@@ -299,6 +299,15 @@ def refine_command(arguments) -> int:
             # a failed run is not retried, because the same deck fails the same way
             if errors:
                 return 1
+
+    # tables that still miss leave their arcs out of every library
+    missing = [key for key, table in by_key.items() if key[0] in cells and key[1] in arguments.corner
+               and table.get("misses", "").startswith("still misses")]
+    for key in sorted(missing):
+        say(f"still missing: {'/'.join(key)}: {by_key[key]['misses']}")
+    if missing:
+        say(f"FAILED: {len(missing)} tables still miss after {PASSES} passes, so their arcs will be left out")
+        return 1
     return 0
 
 

@@ -87,11 +87,12 @@ def deck_key(deck: Deck) -> str:
 
 
 class Pool:
-    def __init__(self, root="build", jobs=None, cache=True, progress=print):
+    def __init__(self, root="build", jobs=None, cache=True, progress=None, beat=10.0):
         self.root = Path(root)
         self.jobs = jobs or len(os.sched_getaffinity(0)) or 1
         self.cache = cache
-        self.progress = progress
+        self.progress = progress or log
+        self.beat = beat
         self.folders = queue.Queue()
         # name the folders by process too, so that two commands can share one build folder
         for worker in range(self.jobs):
@@ -99,6 +100,25 @@ class Pool:
         self.lock = threading.Lock()
         self.done = 0
         self.total = 0
+        self.reserved = 0
+        self.started = time.perf_counter()
+        self.simulated = 0
+        self.seconds = 0.0
+        self.running = {}
+
+    def plan(self, count: int):
+        """Count decks that later calls of run() will bring, so that the total is known from the start."""
+        with self.lock:
+            self.total += count
+            self.reserved += count
+
+    def status(self) -> str:
+        elapsed = time.perf_counter() - self.started
+        text = f"{self.done}/{self.total} decks, {elapsed:.0f} s elapsed"
+        if self.simulated:
+            left = max(self.total - self.done, 0) * self.seconds / self.simulated / self.jobs
+            text += f", about {left:.0f} s left"
+        return text
 
     def cached(self, key: str):
         path = self.root / "cache" / f"{key}.json"
@@ -119,24 +139,52 @@ class Pool:
         if result is None:
             folder = self.folders.get()
             start = time.perf_counter()
+            with self.lock:
+                self.running[deck.name] = start
             try:
                 result = simulate(deck, folder)
             finally:
                 self.folders.put(folder)
+                with self.lock:
+                    self.running.pop(deck.name, None)
             self.store(key, result)
-            how = f"simulated in {time.perf_counter() - start:.1f} s"
+            seconds = time.perf_counter() - start
+            with self.lock:
+                self.simulated += 1
+                self.seconds += seconds
+            how = f"simulated in {seconds:.1f} s"
         else:
             how = "from cache"
         with self.lock:
             self.done += 1
-            self.progress(f"[{self.done}/{self.total}] {deck.name}: {how}")
+            self.progress(f"[{self.done}/{self.total}] {deck.name}: {how}; {self.status()}")
         return result
 
     def run(self, decks: list[Deck]) -> list:
-        self.total += len(decks)
-        with ThreadPoolExecutor(max_workers=self.jobs) as executor:
-            futures = [executor.submit(self.capture, deck) for deck in decks]
-            return [future.result() for future in futures]
+        with self.lock:
+            taken = min(self.reserved, len(decks))
+            self.reserved -= taken
+            self.total += len(decks) - taken
+        stop = threading.Event()
+        watcher = threading.Thread(target=self.watch, args=(stop,), daemon=True)
+        watcher.start()
+        try:
+            with ThreadPoolExecutor(max_workers=self.jobs) as executor:
+                futures = [executor.submit(self.capture, deck) for deck in decks]
+                return [future.result() for future in futures]
+        finally:
+            stop.set()
+            watcher.join()
+
+    def watch(self, stop: threading.Event):
+        """Say what is running every few seconds, so that a long deck is never silent."""
+        while not stop.wait(self.beat):
+            with self.lock:
+                if not self.running:
+                    continue
+                now = time.perf_counter()
+                decks = ", ".join(f"{name} {now - start:.0f} s" for name, start in sorted(self.running.items()))
+                self.progress(f"running: {decks}; {self.status()}")
 
     def capture(self, deck: Deck):
         try:
@@ -144,7 +192,7 @@ class Pool:
         except RunError as error:
             with self.lock:
                 self.done += 1
-                self.progress(f"[{self.done}/{self.total}] {deck.name}: FAILED {error}")
+                self.progress(f"[{self.done}/{self.total}] {deck.name}: FAILED {error}; {self.status()}")
             return error
 
 

@@ -1,6 +1,7 @@
 """Grid refinement choice."""
 
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -133,7 +134,7 @@ def test_a_seventh_pass_is_refused():
 
 
 @pytest.mark.spice
-def test_still_missing_table_is_never_written(tmp_path, monkeypatch):
+def test_still_missing_table_is_never_written(tmp_path):
     from imzed.flow import committed_grids, plan_corner
     from imzed.refine import read_grids, write_grids
 
@@ -144,11 +145,10 @@ def test_still_missing_table_is_never_written(tmp_path, monkeypatch):
         if (table["cell"], table["corner"], table["related_pin"], table["timing_type"]) == \
                 ("sky130_fd_sc_hd__einvp_1", "tt", "TE", "three_state_enable"):
             table.update(passes=6, misses="still misses after 6 passes, after pass 6: 1 midpoints missed")
-    monkeypatch.chdir(tmp_path)
-    (tmp_path / "grids").mkdir()
-    write_grids(tmp_path / "grids" / "sky130hd.toml", header, tables)
-    _, plans, skipped = plan_corner(get_kit("sky130hd"), "tt", ["sky130_fd_sc_hd__einvp_1"], tmp_path / "build",
-                                    grids=committed_grids(get_kit("sky130hd")))
+    write_grids(tmp_path / "grids.toml", header, tables)
+    kit = replace(get_kit("sky130hd"), grids_file=str(tmp_path / "grids.toml"))
+    _, plans, skipped = plan_corner(kit, "tt", ["sky130_fd_sc_hd__einvp_1"], tmp_path / "build",
+                                    grids=committed_grids(kit))
     print("skipped:", skipped)
     assert all(arc.timing_type != "three_state_enable" for arc in plans[0].arcs)
     assert any("/Z/TE/three_state_enable/" in name and "after 6 passes" in reason for name, reason in skipped)
@@ -189,7 +189,7 @@ def test_miss_inside_a_cell_adds_both_coordinates():
 
 
 @pytest.mark.spice
-def test_table_still_missing_is_left_out(tmp_path, monkeypatch):
+def test_table_still_missing_is_left_out(tmp_path):
     from imzed.flow import committed_grids, plan_corner
     from imzed.refine import read_grids, write_grids
 
@@ -199,12 +199,11 @@ def test_table_still_missing_is_left_out(tmp_path, monkeypatch):
     for table in tables:
         if (table["cell"], table["related_pin"], table["timing_type"]) == ("sky130_fd_sc_hd__ebufn_2", "A", "combinational"):
             table["misses"] = "still misses after 3 passes, after pass 3: 1 midpoints missed, worst cell_rise +9.00%"
-    monkeypatch.chdir(tmp_path)
-    (tmp_path / "grids").mkdir()
-    write_grids(tmp_path / "grids" / "sky130hd.toml", header, tables)
+    write_grids(tmp_path / "grids.toml", header, tables)
+    kit = replace(get_kit("sky130hd"), grids_file=str(tmp_path / "grids.toml"))
 
-    _, plans, skipped = plan_corner(get_kit("sky130hd"), "tt", ["sky130_fd_sc_hd__ebufn_2"], tmp_path / "build",
-                                    grids=committed_grids(get_kit("sky130hd")))
+    _, plans, skipped = plan_corner(kit, "tt", ["sky130_fd_sc_hd__ebufn_2"], tmp_path / "build",
+                                    grids=committed_grids(kit))
     print("skipped:", skipped)
     assert [arc.related_pin for arc in plans[0].arcs] == ["TE_B"]
     assert any(name.endswith("/Z/A/combinational/positive_unate") and "still misses" in reason

@@ -13,8 +13,8 @@ from imzed.audit.findings import (ACTIONS, FindingsError, action_counts, corner_
 from imzed.audit.histogram import CLASSES as HISTOGRAM_CLASSES
 from imzed.audit.histogram import HistogramError, class_errors, summary_text, text_histogram, write_png
 from imzed.characterise import Conventions
-from imzed.flow import CONFIGURATIONS, configured_cells, say
-from imzed.kits import KitError, get_kit
+from imzed.flow import CONFIGURATIONS, release_cells, say
+from imzed.kits import get_kit
 from imzed.liberty.reader import TABLE_NAMES, LibertyError
 from imzed.run import Pool
 
@@ -23,17 +23,13 @@ SIX_DIGITS_PCT = 1e-3
 
 
 def audit_command(arguments) -> int:
-    try:
-        kit = get_kit(arguments.kit)
-        for corner in arguments.corner:
-            kit.corner(corner)
-    except KitError as error:
-        say(f"FAILED: {error}")
-        return 1
+    kit = get_kit(arguments.kit)
+    for corner in arguments.corner:
+        kit.corner(corner)
     out = Path(arguments.out)
     libs = Path(arguments.libs) if arguments.libs else out / "lib"
     scratch = Path(arguments.scratch) if arguments.scratch else out
-    cells = [kit.full_name(cell) for cell in (arguments.cell or configured_cells(kit))]
+    cells = release_cells(kit, arguments.corner[0], arguments.cell, arguments.outside_release)
     reports = out / "reports"
     failures, rows, pool = [], [], None
 

@@ -13,14 +13,22 @@ The sky130hd ff and ss corners are characterised but left out of the committed l
 
 ## Commands
 
-You need two commands, both run from the repository root on a machine with the tools below:
+Set up a virtual environment once, so that the package and its Python dependencies do not go into the system's Python, and set `PDK_ROOT` to the folder that holds `sky130A` and `ihp-sg13g2`:
+
+```
+python3 -m venv .venv
+. .venv/bin/activate
+export PDK_ROOT=/path/to/pdks
+```
+
+Then you need two commands, both run from the repository root on a machine with the tools below. Each installs the package into the Python that `python3` names, which is the environment's once it is activated.
 
 | command | what it does |
 |---|---|
 | `make audit` | installs the package, characterises every cell of both kits at every corner with the own checks, runs `signoff run` on both configurations, maps a small design with Yosys, audits the kits' tables and prints the pending list |
 | `make test` | installs the package with its test extra and runs the pytest suite |
 
-Set `PDK_ROOT` to the folder that holds `sky130A` and `ihp-sg13g2` before you start. `make samples` copies the libraries and unseen-point reports of `make audit` into `lib/` and `reports/unseen/`, which are committed. `.ci/run` runs the tests and a fixed sample of the main job on a fresh clone, and fails when any step fails.
+`make samples` copies the libraries and unseen-point reports of `make audit` into `lib/` and `reports/unseen/`, which are committed. `.ci/run` runs the tests and a fixed sample of the main job on a fresh clone, and fails when any step fails.
 
 The steps can also be run one at a time:
 
@@ -30,6 +38,28 @@ python3 -m imzed check --kit sky130hd --corner tt
 signoff run signoff/sky130hd.toml
 python3 -m imzed.pending --check --left-out build/reports/left_out.sky130hd.tt.txt
 ```
+
+Every `imzed` command can be run from any folder. It reads its grids from `grids/KIT.toml` of the repository that holds the package, or from `--grids FILE`, and it checks the whole file before any simulation: every table must name a known corner and timing type, and its index values must be finite, positive and strictly increasing. An error names the file, the table and the value.
+
+| option | meaning |
+|---|---|
+| `--kit` | `sky130hd` or `ihp-sg13g2` |
+| `--corner` | a corner of the kit, repeated for several |
+| `--cell` | a cell of the release, short or full name, repeated for several (default: every cell of the release) |
+| `--outside-release` | accept a kit cell that the release does not cover; its library says so in its header comment, and no `signoff` configuration judges it |
+| `--jobs N` | ngspice processes at once, one thread each (default: every core that the process may use) |
+| `--out DIR` | folder of everything written (default: `build`) |
+| `--grids FILE` | grids file to measure on (default: the repository's) |
+
+| exit status | meaning |
+|---|---|
+| 0 | everything asked for was written and passed |
+| 1 | a run, a check or an arc failed, or a cell, corner or arc asked for was left out; the last lines name each item and its reason, and the rest of the library is still written |
+| 2 | bad input: an unknown kit, corner or cell, a cell outside the release without `--outside-release`, a missing or wrong `PDK_ROOT`, or a bad grids file, said in one line on standard error |
+
+`imzed characterise` plans every corner before it simulates, so its progress lines on standard error count against the whole run (characterisation decks and the expected unseen-point decks), with the time elapsed and an estimate of what is left. While decks run, a line every 10 s names each running deck and how long it has run. `imzed refine` also exits 1 when a table still misses after six passes, naming each.
+
+`imzed check` reads the libraries in `--libs DIR`, by default `OUT/lib`, where `imzed characterise` writes them. `--only evidence` judges the committed libraries instead, in the repository's `lib/` by default. The command prints the folder it reads, and a missing library is an error that names the path it looked for.
 
 ## Tools
 
