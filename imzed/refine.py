@@ -254,33 +254,19 @@ def refine_command(arguments) -> int:
                 finish(by_key[key], True)
                 open_keys.discard(key)
 
-            def override(cell, arc):
-                key = (cell, corner, arc.output, arc.related_pin, arc.timing_type)
-                if key not in open_keys:
-                    return None
-                return trial_grid(by_key[key]["index_1"], by_key[key]["index_2"])
-
-            kit_library, plans, _ = plan_corner(kit, corner, cells, out / "refine", grids={}, override=override,
-                                                pool=pool, planner=refine_planner)
-            plans = [plan for plan in plans if plan.arcs]
-            if not plans:
+            if not open_keys:
                 save_tables(path, by_key, mine)
                 break
-            say(f"{kit.name} {corner}: {len(open_keys)} tables in {len(plans)} decks, passes "
+            say(f"{kit.name} {corner}: {len(open_keys)} tables, passes "
                 f"{sorted({passes_run(by_key[key]) + 1 for key in open_keys})}")
-            outputs = pool.run([plan.deck for plan in plans])
-            conventions = Conventions.from_library(kit_library, kit.corner(corner).vdd)
-            arcs, errors = merge_edges(kit.name, corner, [(plan, collect(plan, conventions, output))
-                                                          for plan, output in zip(plans, outputs)])
-            for _, error in errors:
-                say(f"refinement run failed: {error}")
+            measured = measure_trials(kit, corner, cells, out, pool, by_key, open_keys)
+            if measured is None:
+                save_tables(path, by_key, mine)
+                break
+            conventions, sharing, errors = measured
             failed_cells = {cell for cell, _ in errors}
 
             # arcs that share one grid table are judged together
-            sharing = {}
-            for arc in arcs.values():
-                sharing.setdefault((arc["cell"], corner, arc["output"], arc["related_pin"], arc["timing_type"]),
-                                   []).append(arc)
             for key, members in sorted(sharing.items()):
                 if key[0] in failed_cells:
                     continue
@@ -311,6 +297,32 @@ def refine_command(arguments) -> int:
     return 0
 
 
+def measure_trials(kit, corner, cells, out: Path, pool, by_key: dict, keys: set):
+    """Measure these tables on their grids and geometric midpoints, one deck per table and edge.
+
+    Returns the conventions, the measured arcs grouped by the grid table they share, and
+    the errors met as (cell, message), or None when no table needs a run."""
+    def override(cell, arc):
+        key = (cell, corner, arc.output, arc.related_pin, arc.timing_type)
+        return trial_grid(by_key[key]["index_1"], by_key[key]["index_2"]) if key in keys else None
+
+    kit_library, plans, _ = plan_corner(kit, corner, cells, out / "refine", grids={}, override=override, pool=pool,
+                                        planner=refine_planner)
+    plans = [plan for plan in plans if plan.arcs]
+    if not plans:
+        return None
+    outputs = pool.run([plan.deck for plan in plans])
+    conventions = Conventions.from_library(kit_library, kit.corner(corner).vdd)
+    arcs, errors = merge_edges(kit.name, corner, [(plan, collect(plan, conventions, output))
+                                                  for plan, output in zip(plans, outputs)])
+    for _, error in errors:
+        say(f"trial run failed: {error}")
+    sharing = {}
+    for arc in arcs.values():
+        sharing.setdefault((arc["cell"], corner, arc["output"], arc["related_pin"], arc["timing_type"]), []).append(arc)
+    return conventions, sharing, errors
+
+
 def judge_finished(kit, corner, cells, out: Path, pool, by_key: dict, keys: set) -> bool:
     """Measure the midpoints of finished tables again and keep their worst. Returns True on a failure.
 
@@ -319,23 +331,11 @@ def judge_finished(kit, corner, cells, out: Path, pool, by_key: dict, keys: set)
     chosen = {key for key in keys if key[4] in TIMED and not is_open(by_key[key])
               and not by_key[key].get("misses", "").startswith("still misses")}
 
-    def override(cell, arc):
-        key = (cell, corner, arc.output, arc.related_pin, arc.timing_type)
-        return trial_grid(by_key[key]["index_1"], by_key[key]["index_2"]) if key in chosen else None
-
-    kit_library, plans, _ = plan_corner(kit, corner, cells, out / "refine", grids={}, override=override, pool=pool,
-                                        planner=refine_planner)
-    plans = [plan for plan in plans if plan.arcs]
-    say(f"{kit.name} {corner}: judging {len(chosen)} finished tables in {len(plans)} decks")
-    outputs = pool.run([plan.deck for plan in plans])
-    conventions = Conventions.from_library(kit_library, kit.corner(corner).vdd)
-    arcs, errors = merge_edges(kit.name, corner, [(plan, collect(plan, conventions, output))
-                                                  for plan, output in zip(plans, outputs)])
-    for _, error in errors:
-        say(f"judging run failed: {error}")
-    sharing = {}
-    for arc in arcs.values():
-        sharing.setdefault((arc["cell"], corner, arc["output"], arc["related_pin"], arc["timing_type"]), []).append(arc)
+    say(f"{kit.name} {corner}: judging {len(chosen)} finished tables")
+    measured = measure_trials(kit, corner, cells, out, pool, by_key, chosen)
+    if measured is None:
+        return False
+    conventions, sharing, errors = measured
     failed = bool(errors)
     for key, members in sorted(sharing.items()):
         names = DELAYS if key[4] == "three_state_disable" else TABLES
