@@ -3,6 +3,8 @@
 PYTHON ?= python3
 SKY130_CORNERS = --corner ff --corner tt --corner ss
 SG13G2_CORNERS = --corner fast --corner typ --corner slow
+WRITTEN = sky130hd/tt ihp-sg13g2/fast ihp-sg13g2/typ ihp-sg13g2/slow
+ALL_CORNERS = sky130hd/ff sky130hd/tt sky130hd/ss ihp-sg13g2/fast ihp-sg13g2/typ ihp-sg13g2/slow
 LEFT_OUT = $(foreach corner,ff tt ss,--left-out build/reports/left_out.sky130hd.$(corner).txt) \
            $(foreach corner,fast typ slow,--left-out build/reports/left_out.ihp-sg13g2.$(corner).txt)
 
@@ -14,8 +16,8 @@ install:
 test: install
 	$(PYTHON) -m pytest -v
 
-# every cell of both kits at every corner, the own checks, signoff, the Yosys mapping, the audit of the
-# corners that signoff judges and the pending list
+# every cell of both kits at every corner, the own checks, signoff, the Yosys mapping on every written
+# corner, the audit of every corner and the pending list
 audit: install
 	$(PYTHON) -m imzed characterise --kit sky130hd $(SKY130_CORNERS)
 	$(PYTHON) -m imzed characterise --kit ihp-sg13g2 $(SG13G2_CORNERS)
@@ -25,18 +27,20 @@ audit: install
 	$(PYTHON) -m imzed.signoff_z build/signoff/sky130hd/report.json lib/sky130hd
 	signoff run signoff/sg13g2.toml
 	$(PYTHON) -m imzed.signoff_z build/signoff/sg13g2/report.json lib/ihp-sg13g2
-	$(PYTHON) -m imzed.synth --kit sky130hd --corner tt --libs build/lib
-	for corner in fast typ slow; do $(PYTHON) -m imzed.synth --kit ihp-sg13g2 --corner $$corner --libs build/lib || exit 1; done
-	$(PYTHON) -m imzed audit --kit sky130hd --corner tt --libs build/lib
+	for corner in $(WRITTEN); do \
+		$(PYTHON) -m imzed.synth --kit $$(dirname $$corner) --corner $$(basename $$corner) --libs build/lib || exit 1; \
+	done
+	$(PYTHON) -m imzed audit --kit sky130hd $(SKY130_CORNERS) --libs build/lib
 	$(PYTHON) -m imzed audit --kit ihp-sg13g2 $(SG13G2_CORNERS) --libs build/lib
 	$(PYTHON) -m imzed.pending --check $(LEFT_OUT) signoff/pending
 
-# copy the libraries and unseen-point reports of `make audit` into the committed samples,
-# for the corners that signoff judges (sky130hd ff and ss miss the kit median and are left out)
-SAMPLES = sky130hd/tt ihp-sg13g2/fast ihp-sg13g2/typ ihp-sg13g2/slow
+# copy the libraries of the corners that signoff judges (sky130hd ff and ss miss the kit median and
+# are left out) and the unseen-point reports of every corner of `make audit` into the committed samples
 samples:
 	mkdir -p reports/unseen
-	for corner in $(SAMPLES); do \
+	for corner in $(WRITTEN); do \
 		mkdir -p lib/$$corner && rm -f lib/$$corner/*.lib && cp build/lib/$$corner/*.lib lib/$$corner/; \
+	done
+	for corner in $(ALL_CORNERS); do \
 		cp build/reports/unseen.$$(echo $$corner | tr / .).txt reports/unseen/$$(echo $$corner | tr / .).txt; \
 	done

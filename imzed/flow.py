@@ -46,6 +46,42 @@ def configured_cells(kit) -> list[str]:
         raise UsageError(f"cannot read the cells of the release from {path}: {error}") from None
 
 
+def configured_corners(kit) -> dict[str, bool]:
+    """Each corner of the kit's signoff configuration, True where its libraries are judged."""
+    path = repository_path(CONFIGURATIONS[kit.name])
+    try:
+        with path.open("rb") as handle:
+            corners = tomllib.load(handle)["corner"]
+        found = {entry["name"]: bool(entry.get("lib")) for entry in corners}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise UsageError(f"cannot read the corners of {path}: {error}") from None
+    unknown = sorted(set(found) - set(kit.corners))
+    if unknown:
+        raise UsageError(f"{path} names corners {', '.join(unknown)} that kit {kit.name} lacks")
+    return found
+
+
+def left_out_corner(kit, corner: str, pending: Path | None = None) -> str | None:
+    """The reason a corner's libraries are left out, from its pending row, or None when they are judged."""
+    from imzed.pending import PendingError, read_pending
+
+    corners = configured_corners(kit)
+    if corner not in corners:
+        raise UsageError(f"{CONFIGURATIONS[kit.name]} has no corner {corner}")
+    if corners[corner]:
+        return None
+    key = f"{Path(CONFIGURATIONS[kit.name]).stem}:liberty:{corner}/present"
+    path = pending or repository_path("signoff/pending")
+    try:
+        rows = [row for row in read_pending(path) if row.key == key]
+    except PendingError as error:
+        raise UsageError(str(error)) from None
+    if len(rows) != 1:
+        raise UsageError(f"the {corner} corner of {kit.name} is left out of {CONFIGURATIONS[kit.name]}, "
+                         f"and {path} has {len(rows)} rows {key}, expected one")
+    return rows[0].reason
+
+
 def grids_path(kit) -> Path:
     return Path(kit.grids_file) if kit.grids_file else repository_path(Path("grids") / f"{kit.name}.toml")
 

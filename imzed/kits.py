@@ -33,11 +33,25 @@ class Kit:
     env: dict = field(default_factory=dict)
     # a grids file other than the repository's, from --grids
     grids_file: str | None = None
+    # an inverter and a buffer, whose kit tables show how far each corner of the kit lies from the
+    # device models at that corner, relative to the typical corner
+    reference_cells: tuple[str, ...] = ("inv_1", "buf_1")
 
     def corner(self, name: str) -> Corner:
         if name not in self.corners:
             raise KitError(f"kit {self.name} has no corner {name!r} (known: {', '.join(self.corners)})")
         return self.corners[name]
+
+    @property
+    def typical(self) -> str:
+        """The corner of typical process, against which the other corners are weighed."""
+        found = [name for name, corner in self.corners.items() if corner.process == "tt"]
+        if len(found) != 1:
+            raise KitError(f"kit {self.name} has {len(found)} corners of typical process, expected one")
+        return found[0]
+
+    def reference_names(self) -> list[str]:
+        return [self.full_name(cell) for cell in self.reference_cells]
 
     def liberty_path(self, corner: str) -> Path:
         return pdk_root() / self.liberty_dir / self.liberty_pattern.format(self.corner(corner).liberty)

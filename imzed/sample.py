@@ -3,9 +3,10 @@
 import sys
 import tomllib
 from dataclasses import dataclass
-from pathlib import Path
 
+from imzed.flow import UsageError, configured_corners
 from imzed.kits import KitError, get_kit
+
 
 class SampleError(Exception):
     pass
@@ -17,6 +18,8 @@ class Entry:
     corner: str
     cells: tuple[str, ...]
     run_unseen: tuple[str, ...]
+    # True where the signoff configuration judges the corner's libraries
+    written: bool
 
 
 def read_sample(path=".ci/sample.toml") -> list[Entry]:
@@ -41,14 +44,19 @@ def read_sample(path=".ci/sample.toml") -> list[Entry]:
             raise SampleError(f"{path}: entry {number} names no cell")
         if not set(run_unseen) <= set(cells):
             raise SampleError(f"{path}: entry {number}: run_unseen names a cell that the entry does not characterise")
-        entries.append(Entry(kit.name, raw["corner"], cells, run_unseen))
+        try:
+            written = configured_corners(kit).get(raw["corner"], False)
+        except UsageError as error:
+            raise SampleError(f"{path}: entry {number}: {error}") from None
+        entries.append(Entry(kit.name, raw["corner"], cells, run_unseen, written))
     if not entries:
         raise SampleError(f"{path} names no sample")
     return entries
 
 
 def main(argv=None) -> int:
-    """Print one line per entry: kit, corner, its cells and those whose unseen-point check runs, comma-separated."""
+    """Print one line per entry: kit, corner, its cells and those whose unseen-point check runs, comma-separated,
+    and whether the corner's libraries are written or left out."""
     argv = sys.argv[1:] if argv is None else argv
     try:
         entries = read_sample(argv[0] if argv else ".ci/sample.toml")
@@ -56,7 +64,8 @@ def main(argv=None) -> int:
         print(f"sample: {error}", file=sys.stderr)
         return 2
     for entry in entries:
-        print(entry.kit, entry.corner, ",".join(entry.cells), ",".join(entry.run_unseen) or "-")
+        print(entry.kit, entry.corner, ",".join(entry.cells), ",".join(entry.run_unseen) or "-",
+              "written" if entry.written else "left-out")
     return 0
 
 

@@ -2,7 +2,7 @@
 
 // map a driver onto sg13g2_ebufn_2
 // The enable is inverted with a generic $_NOT_, so ABC cancels it against an active-low enable
-// or maps it onto the written sg13g2_a21oi_1.
+// or maps it onto the written sg13g2_inv_1.
 module \$_TBUF_ (A, E, Y);
   input A;
   input E;

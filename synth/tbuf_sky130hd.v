@@ -4,7 +4,7 @@
 // ebufn_2 is taken rather than einvp_1 or einvn_8, because its data path needs no inverter and it is
 // the three-state cell that both kits write.
 // The enable is inverted with a generic $_NOT_, so ABC cancels it against an active-low enable
-// or maps it onto the written mux2i_1.
+// or maps it onto the written inv_1.
 module \$_TBUF_ (A, E, Y);
   input A;
   input E;

@@ -40,7 +40,7 @@ def one_error_line(done):
     (["--kit", "sky130hd", "--corner", "typ"], "no corner 'typ'"),
     (["--kit", "sky130hd", "--corner", "tt", "--cell", "einvp_9"],
      "unknown cell einvp_9 for kit sky130hd; the release covers ebufn_2, einvp_1, einvn_8, mux2i_1"),
-    (["--kit", "sky130hd", "--corner", "tt", "--cell", "nand2_1"], "give --outside-release"),
+    (["--kit", "sky130hd", "--corner", "tt", "--cell", "nor2_1"], "give --outside-release"),
     (["--kit", "sky130hd", "--corner", "tt", "--jobs", "0"], "--jobs 0"),
 ])
 def test_bad_input_is_one_line_and_status_2(tmp_path, words, message):
@@ -150,7 +150,7 @@ def test_release_cells():
     assert release_cells(kit, "tt", None)[0] == "sky130_fd_sc_hd__ebufn_2"
     assert release_cells(kit, "tt", ["einvp_1", "sky130_fd_sc_hd__mux2i_1"]) == \
         ["sky130_fd_sc_hd__einvp_1", "sky130_fd_sc_hd__mux2i_1"]
-    assert release_cells(kit, "tt", ["nand2_1"], outside_release=True) == ["sky130_fd_sc_hd__nand2_1"]
+    assert release_cells(kit, "tt", ["nor2_1"], outside_release=True) == ["sky130_fd_sc_hd__nor2_1"]
     with pytest.raises(UsageError, match="unknown cell nand2_9"):
         release_cells(kit, "tt", ["nand2_9"], outside_release=True)
 
@@ -215,9 +215,9 @@ def test_one_refused_cell_among_good_ones_fails_the_run(tmp_path):
 def test_cell_outside_the_release_is_marked_in_its_library(tmp_path):
     from imzed.commands import OUTSIDE_NOTE
 
-    done = imzed(tmp_path, "characterise", "--kit", "sky130hd", "--corner", "tt", "--cell", "nand2_1",
+    done = imzed(tmp_path, "characterise", "--kit", "sky130hd", "--corner", "tt", "--cell", "nor2_1",
                  "--outside-release", "--jobs", "2", "--out", str(tmp_path / "build"))
-    library = (tmp_path / "build" / "lib" / "sky130hd" / "tt" / "sky130_fd_sc_hd__nand2_1.lib").read_text()
+    library = (tmp_path / "build" / "lib" / "sky130hd" / "tt" / "sky130_fd_sc_hd__nor2_1.lib").read_text()
     assert "outside the release of sky130hd" in done.stdout
     assert " ".join(OUTSIDE_NOTE.split()) in " ".join(library.split())
     assert done.returncode == 0 and done.stdout.strip().splitlines()[-1] == "every cell and arc asked for was written"

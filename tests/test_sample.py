@@ -35,8 +35,14 @@ def test_sample_covers_the_plan_and_matches_rebuilt_entries():
 
         # every cell at the typical corner, ebufn_2 at every corner whose libraries are written
         assert set(mine[typical].cells) == set(cells)
-        assert set(mine) == written
-        assert all(kit.full_name("ebufn_2") in entry.cells for entry in mine.values())
+        assert written <= set(mine)
+        assert all(kit.full_name("ebufn_2") in mine[corner].cells for corner in written)
+        assert all(mine[corner].written == (corner in written) for corner in mine)
+
+        # a left-out corner builds the reference cells alone, for the audit's corner judgement
+        for corner in set(mine) - written:
+            assert set(mine[corner].cells) == set(kit.reference_names())
+            assert mine[corner].run_unseen == ()
 
         # a corner left out stands on the pending list
         name = Path(CONFIGURATIONS[kit_name]).stem
@@ -46,6 +52,8 @@ def test_sample_covers_the_plan_and_matches_rebuilt_entries():
         # signoff holds exactly these equal to the committed libraries
         expected = set()
         for corner, entry in mine.items():
+            if corner not in written:
+                continue
             if set(entry.cells) == set(cells):
                 expected.add((f"lib/{kit_name}/{corner}/*.lib", f"build/lib/{kit_name}/{corner}/*.lib"))
             else:
@@ -74,3 +82,14 @@ def test_garbled_sample_fails(tmp_path, text, message):
 def test_missing_sample_fails(tmp_path):
     with pytest.raises(SampleError, match="cannot read"):
         read_sample(tmp_path / "absent.toml")
+
+
+def test_lines_say_written_or_left_out(capsys):
+    from imzed.sample import main
+    assert main([str(ROOT / ".ci" / "sample.toml")]) == 0
+    lines = {tuple(line.split()[:2]): line.split() for line in capsys.readouterr().out.splitlines()}
+    print(lines)
+    assert all(len(fields) == 5 for fields in lines.values())
+    assert lines[("sky130hd", "tt")][4] == "written"
+    assert lines[("sky130hd", "ff")][4] == "left-out"
+    assert lines[("sky130hd", "ff")][3] == "-"

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from imzed.kits import KitError, get_kit
-from imzed.synth import SynthError, check_netlist, library_files, map_design, scan_log
+from imzed.synth import SynthError, check_netlist, library_files, map_design, merge_libraries, scan_log
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -152,25 +152,73 @@ def test_swapped_enable_is_caught(mapped, kit_name, tmp_path):
     assert counts(simulate(planted, kit_name, tmp_path))["mismatches"] > 0
 
 
-# what ABC's Liberty mapper does with the written libraries
+# what ABC's Liberty mapper needs of the written libraries
 
 @pytest.mark.tools
 @pytest.mark.parametrize("kit_name, corner, three_state", WRITTEN)
-def test_abc_liberty_refuses_written_libraries(kit_name, corner, three_state, tmp_path):
-    print(f"running abc -liberty on lib/{kit_name}/{corner}, which ABC is expected to refuse")
-    libraries = library_files(get_kit(kit_name), corner, ROOT / "lib")
-    commands = [f"read_liberty -lib {path}" for path in libraries]
-    commands += [f"read_verilog {ROOT / 'synth' / 'bus_mux.v'}", "hierarchy -top bus_mux", "proc", "tribuf",
-                 "opt", "techmap", f"techmap -map {ROOT / 'synth' / f'tbuf_{kit_name}.v'}", "opt"]
-    commands.append("abc " + " ".join(f"-liberty {path}" for path in libraries))
+def test_abc_needs_a_two_input_gate(kit_name, corner, three_state, tmp_path):
+    # without nand2_1 the written combinational cells of a corner are an inverter, a buffer and
+    # mux2i_1 or sg13g2_a21oi_1, none a two-input gate, and ABC's mapper stops on an assertion
+    # when it finds no match for both phases of a node
+    kit = get_kit(kit_name)
+    libraries = [path for path in library_files(kit, corner, ROOT / "lib") if "nand2" not in path.name]
+    print(f"running abc -liberty on lib/{kit_name}/{corner} without nand2_1: {[path.name for path in libraries]}")
+    merged = merge_libraries(libraries, tmp_path / "merged.lib", "without_nand2")
+    commands = [f"read_liberty -lib {merged}", f"read_verilog {ROOT / 'synth' / 'bus_mux.v'}",
+                "hierarchy -top bus_mux", "proc", "tribuf", "opt", "techmap",
+                f"techmap -map {ROOT / 'synth' / f'tbuf_{kit_name}.v'}", "opt", f"abc -liberty {merged}"]
     # keep ABC's folders, which a failed run leaves behind, in the test's own folder
     # ABC waits on its input pipe after a failed script unless TERM is xterm, so CI's empty environment sets it
     done = subprocess.run(["yosys", "-p", "; ".join(commands)], cwd=tmp_path, capture_output=True, text=True,
                           env={**os.environ, "TMPDIR": str(tmp_path), "TERM": "xterm"}, stdin=subprocess.DEVNULL)
     output = done.stdout + done.stderr
     assert done.returncode != 0
-    assert "Library with only 1 cell classes cannot be used." in output
-    assert f'skipped three-state cell "{three_state}"' in output
+    assert "Nf_ManCutMatch" in output and "Assertion `pDp->D < SCL_INFINITY || pDn->D < SCL_INFINITY' failed" in output
+
+
+# merging the written libraries for ABC
+
+def library_text(name, cell, template="imzed_del_2x2", index="1, 2", time_unit="1ns"):
+    return (f"/* comment of {cell} */\nlibrary (\"{name}\") {{\n    time_unit : \"{time_unit}\";\n"
+            f"    lu_table_template (\"{template}\") {{\n        index_1 (\"{index}\");\n    }}\n"
+            f"    cell (\"{cell}\") {{\n        area : 1;\n    }}\n}}\n")
+
+
+def test_merge_holds_every_cell_and_template_once(tmp_path):
+    first, second = tmp_path / "a.lib", tmp_path / "b.lib"
+    first.write_text(library_text("lib_a", "cell_a"))
+    second.write_text(library_text("lib_b", "cell_b", template="imzed_del_3x3", index="1, 2, 3"))
+    third = tmp_path / "c.lib"
+    third.write_text(library_text("lib_c", "cell_c"))
+    text = merge_libraries([first, second, third], tmp_path / "merged.lib", "merged").read_text()
+    print(text)
+    assert text.count("library (") == 1 and 'library ("merged")' in text
+    assert [name for name in re.findall(r'cell \("(\w+)"\)', text)] == ["cell_a", "cell_b", "cell_c"]
+    assert text.count('lu_table_template ("imzed_del_2x2")') == 1
+    assert text.count('lu_table_template ("imzed_del_3x3")') == 1
+    assert "comment of" not in text
+    assert text.rstrip().endswith("}") and text.count("{") == text.count("}")
+
+
+@pytest.mark.parametrize("second, message", [
+    (library_text("lib_b", "cell_b", time_unit="1ps"), "header differs"),
+    (library_text("lib_b", "cell_b", index="1, 3"), "template imzed_del_2x2 differs"),
+    ('library ("lib_b") {\n    time_unit : "1ns";\n}\n', "no cell group"),
+    ("", "no cell group"),
+])
+def test_merge_refuses_unlike_libraries(tmp_path, second, message):
+    first, other = tmp_path / "a.lib", tmp_path / "b.lib"
+    first.write_text(library_text("lib_a", "cell_a"))
+    other.write_text(second)
+    with pytest.raises(SynthError, match=message):
+        merge_libraries([first, other], tmp_path / "merged.lib", "merged")
+
+
+def test_merge_of_missing_library_fails(tmp_path):
+    with pytest.raises(SynthError, match="cannot read"):
+        merge_libraries([tmp_path / "none.lib"], tmp_path / "merged.lib", "merged")
+    with pytest.raises(SynthError, match="no library"):
+        merge_libraries([], tmp_path / "merged.lib", "merged")
 
 
 # library folders
@@ -207,12 +255,11 @@ def test_garbled_library_fails(tmp_path):
 
 @pytest.mark.tools
 def test_folder_without_combinational_cell_fails(tmp_path):
-    print("mapping onto the sky130hd three-state libraries without mux2i_1")
+    print("mapping onto the sky130hd three-state libraries alone")
     folder = tmp_path / "lib" / "sky130hd" / "tt"
     folder.mkdir(parents=True)
-    for path in (ROOT / "lib" / "sky130hd" / "tt").glob("*.lib"):
-        if "mux2i" not in path.name:
-            shutil.copy(path, folder)
+    for name in ("ebufn_2", "einvp_1", "einvn_8"):
+        shutil.copy(ROOT / "lib" / "sky130hd" / "tt" / f"sky130_fd_sc_hd__{name}.lib", folder)
     with pytest.raises(SynthError, match="ERROR"):
         map_design(get_kit("sky130hd"), "tt", tmp_path / "lib", tmp_path / "build")
 

@@ -2,20 +2,20 @@
 
 import json
 import os
-import statistics
 import subprocess
 from pathlib import Path
 
 from imzed.audit.capacitance import pin_capacitances
-from imzed.audit.findings import (ACTIONS, FindingsError, action_counts, corner_findings, read_inputs,
-                                  read_reference, reference_check, write_csv, write_entries, write_markdown,
-                                  write_summary)
+from imzed.audit.corners import judge_corner, note_lines, ratio_lines, unlike_rule
+from imzed.audit.findings import (ACTIONS, CornerMedian, FindingsError, action_counts,
+                                  corner_findings, corner_lines, own_median, read_inputs, read_reference,
+                                  reference_check, write_csv, write_entries, write_markdown, write_summary)
 from imzed.audit.histogram import CLASSES as HISTOGRAM_CLASSES
-from imzed.audit.histogram import HistogramError, class_errors, summary_text, text_histogram, write_png
+from imzed.audit.histogram import HistogramError, class_errors, text_histogram, write_png
 from imzed.characterise import Conventions
-from imzed.flow import CONFIGURATIONS, release_cells, say
+from imzed.flow import CONFIGURATIONS, left_out_corner, release_cells, say
 from imzed.kits import get_kit
-from imzed.liberty.reader import TABLE_NAMES, LibertyError
+from imzed.liberty.reader import LibertyError
 from imzed.run import Pool
 
 # agreement of signoff's median with the one its six-digit entries give, in percentage points
@@ -31,12 +31,25 @@ def audit_command(arguments) -> int:
     scratch = Path(arguments.scratch) if arguments.scratch else out
     cells = release_cells(kit, arguments.corner[0], arguments.cell, arguments.outside_release)
     reports = out / "reports"
-    failures, rows, pool = [], [], None
+    failures, rows, medians, histograms, pool = [], [], [], [], None
+
+    # weigh each corner's reference cells against the typical corner first, whatever the cells asked
+    left_out = {corner: left_out_corner(kit, corner) for corner in {*arguments.corner, kit.typical}}
+    try:
+        judgements = corner_judgements(kit, arguments.corner, libs, out, left_out)
+    except (FindingsError, LibertyError) as error:
+        say(f"FAILED: {error}")
+        return 1
+    for judgement in judgements.values():
+        say(judgement.text())
+    ratio_table = ratio_lines(list(judgements.values()), kit)
 
     for corner in arguments.corner:
-        say(f"{kit.name} {corner}: reading the kit's Liberty, the libraries in {libs} and the results in {out}")
+        reason = left_out[corner]
+        say(f"{kit.name} {corner}: reading the kit's Liberty, the libraries in {libs} and the results in {out}"
+            + (f"; the corner is left out of the libraries ({reason})" if reason else ""))
         try:
-            inputs = read_inputs(kit, corner, cells, libs, out)
+            inputs = read_inputs(kit, corner, cells, libs, out, reason)
         except (FindingsError, LibertyError) as error:
             say(f"FAILED: {error}")
             return 1
@@ -44,7 +57,7 @@ def audit_command(arguments) -> int:
         # measure the three-state pin capacitance
         pool = pool or Pool(root=scratch, jobs=arguments.jobs)
         say(f"{kit.name} {corner}: measuring three-state pin capacitance")
-        capacitances = pin_capacitances(kit, corner, cells, scratch, pool, libs)
+        capacitances = pin_capacitances(kit, corner, cells, scratch, pool, None if reason else libs)
 
         # build the rows
         try:
@@ -52,41 +65,46 @@ def audit_command(arguments) -> int:
         except FindingsError as error:
             say(f"FAILED: {error}")
             return 1
+        for row in corner_rows:
+            unlike_rule(row, judgements[corner], kit)
         say(f"{kit.name} {corner}: {len(corner_rows)} rows, "
             + ", ".join(f"{action} {count}" for action, count in action_counts(corner_rows).items()))
-        for item, reason in inputs.left_out.checks:
-            say(f"{kit.name} {corner}: failed check listed as left out: {item}: {reason}")
+        for item, reason_text in inputs.left_out.checks:
+            say(f"{kit.name} {corner}: failed check listed as left out: {item}: {reason_text}")
 
-        # compare with signoff's reference entries
-        lines, failure = signoff_lines(kit, corner, corner_rows, inputs, Path(arguments.signoff))
+        # compare with signoff's reference entries, or give the own median alone
+        median = CornerMedian(corner, reason)
+        median.own, median.own_entries = own_median(corner_rows, corner, reason is not None)
+        if reason is None:
+            lines, failure = signoff_lines(kit, corner, corner_rows, inputs, Path(arguments.signoff), median)
+        else:
+            lines, failure = [f"{kit.name} {corner}: no signoff figure, since the corner is left out; "
+                              f"this audit's median |error| "
+                              + (f"{100 * median.own:.3f}% over {median.own_entries} kit grid points inside the "
+                                 f"measured data and enable tables" if median.own is not None else "has no entries")], None
+        medians.append(median)
         for line in lines:
             say(line)
         if failure:
             failures.append(failure)
             say(f"FAILED: {failure}")
 
-        # write the corner's tables
+        # write the corner's tables and histogram
         stem = f"findings.{kit.name}.{corner}"
         write_csv(corner_rows, reports / f"{stem}.csv")
         write_entries(corner_rows, reports / f"{stem}.entries.csv")
+        section = corner_lines([median], ratio_table_of(ratio_table, corner), note_lines([judgements[corner]]))
         write_markdown(corner_rows, reports / f"{stem}.md", kit.name, corner,
-                       [failure for failure in failures if failure.startswith(f"{corner}:")])
+                       [failure for failure in failures if failure.startswith(f"{corner}:")], section)
         say(f"wrote {stem}.csv, {stem}.md and {stem}.entries.csv in {reports}")
+        try:
+            texts, png = corner_histogram(kit, corner, corner_rows, reason, reports)
+        except HistogramError as error:
+            say(f"FAILED: {error}")
+            return 1
+        histograms += texts
+        say(f"wrote {png}")
         rows += corner_rows
-
-    # draw the histograms
-    try:
-        errors = class_errors(rows)
-    except HistogramError as error:
-        say(f"FAILED: {error}")
-        return 1
-    for arc_class in HISTOGRAM_CLASSES:
-        say(text_histogram(f"{kit.name} {arc_class}", errors[arc_class]))
-    png = write_png(reports / f"histogram.{kit.name}.png",
-                    f"{kit.name} {' '.join(arguments.corner)}: kit's tables against Imzed's measurement", errors)
-    say(f"wrote {png}")
-    for arc_class in HISTOGRAM_CLASSES:
-        say(f"{kit.name} {arc_class}: {summary_text(errors[arc_class])}")
 
     # write the short copy per kit
     try:
@@ -95,38 +113,83 @@ def audit_command(arguments) -> int:
         say(f"FAILED: {error}")
         return 1
     summary = Path(arguments.summary) / f"findings.{kit.name}.md"
-    write_summary(rows, summary, kit.name, command_text(kit, arguments.corner, libs), commit, failures)
+    section = corner_lines(medians, ratio_table, note_lines([judgements[corner] for corner in arguments.corner]))
+    write_summary(rows, summary, kit.name, command_text(kit, arguments.corner, libs), commit, failures,
+                  list(arguments.corner), section, histograms)
     say(f"wrote {summary}")
-    counts = action_counts(rows)
-    say(f"{kit.name}: " + ", ".join(f"{action} {counts[action]}" for action in ACTIONS))
+    for corner in arguments.corner:
+        counts = action_counts([row for row in rows if row.corner == corner])
+        say(f"{kit.name} {corner}: " + ", ".join(f"{action} {counts[action]}" for action in ACTIONS))
     if failures:
         say(f"audit FAILED: {len(failures)} checks could not run or disagree")
         return 1
     return 0
 
 
-def signoff_lines(kit, corner: str, rows, inputs, folder: Path) -> tuple[list[str], str | None]:
+def corner_judgements(kit, corners, libs: Path, out: Path, left_out: dict) -> dict:
+    """The reference cells' judgement of each corner, from their own rows at it and at the typical corner."""
+    found = {}
+    typical_rows, typical_missing = reference_rows(kit, kit.typical, libs, out, left_out[kit.typical])
+    for corner in corners:
+        if corner == kit.typical:
+            found[corner] = judge_corner(kit, corner, None, None)
+            continue
+        corner_rows, missing = reference_rows(kit, corner, libs, out, left_out[corner])
+        found[corner] = judge_corner(kit, corner, corner_rows, typical_rows, missing or typical_missing)
+    return found
+
+
+def reference_rows(kit, corner: str, libs: Path, out: Path, reason):
+    """Rows of the reference cells at one corner, or None and what is missing."""
+    cells = kit.reference_names()
+    paths = [out / "results" / kit.name / corner / f"{cell}.json" for cell in cells]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        return None, f"no measured results of the reference cells at {corner} ({', '.join(missing)})"
+    inputs = read_inputs(kit, corner, cells, libs, out, reason)
+    return corner_findings(kit, corner, cells, inputs, None), None
+
+
+def ratio_table_of(lines: list[str], corner: str) -> list[str]:
+    """The ratio table's lines of one corner, with its head."""
+    rows = [line for line in lines[2:] if line.startswith(f"| {corner} |")]
+    return lines[:2] + rows if rows else []
+
+
+def corner_histogram(kit, corner: str, rows, reason, reports: Path) -> tuple[list[str], Path]:
+    """Text histograms of one corner per arc class, printed and returned, and the same as a PNG."""
+    errors = class_errors(rows)
+    marked = f"{kit.name} {corner}" + (" (left out of the libraries)" if reason else "")
+    texts = [text_histogram(f"{marked} {arc_class}", errors[arc_class]) for arc_class in HISTOGRAM_CLASSES]
+    for text in texts:
+        say(text)
+    png = write_png(reports / f"histogram.{kit.name}.{corner}.png",
+                    f"{marked}: kit's tables against Imzed's measurement", errors)
+    return texts, png
+
+
+def signoff_lines(kit, corner: str, rows, inputs, folder: Path, median: CornerMedian) \
+        -> tuple[list[str], str | None]:
     """Lines comparing this audit's median with signoff's reference median, and a failure or None."""
     name = Path(CONFIGURATIONS[kit.name]).stem
     ps = Conventions.from_library(inputs.kit_library, kit.corner(corner).vdd).time / 1e-12
     written = {cell: library for cell, library in inputs.written.items() if library is not None}
+    key = f"kit_median_error_{corner}_{kit.netlist_kind}_pct"
     try:
         entries = read_reference(folder / name / "models" / f"reference.{corner}.csv")
         check = reference_check(entries, inputs.kit_library, written, ps)
-        figure = report_figure(folder / name / "report.json", f"kit_median_error_{corner}_{kit.netlist_kind}_pct")
+        figure = report_figure(folder / name / "report.json", key)
     except FindingsError as error:
         return [], f"{corner}: signoff's reference median could not be compared: {error}"
+    median.signoff, median.signoff_entries, median.signoff_key = figure / 100, check.count, key
 
-    # take this audit's entries of the same tables
-    ours = [abs(entry.error) for row in rows if row.in_library and row.arc_class in ("data", "enable")
-            and row.table in TABLE_NAMES for entry in row.entries]
     lines = [f"{kit.name} {corner}: signoff reference median {100 * check.signoff_median:.3f}% over {check.count} "
              f"entries at the written grid points, |own - kit| / |kit| (report.json {figure:.3f}%)",
              f"{kit.name} {corner}: the same entries recomputed here {100 * check.recomputed_median:.3f}%; "
              f"own values agree on {check.own_agree} and kit values on {check.kit_agree} of {check.count}"]
-    if ours:
-        lines.append(f"{kit.name} {corner}: this audit's median |error| {100 * statistics.median(ours):.3f}% over "
-                     f"{len(ours)} kit grid points inside the measured data and enable tables, "
+    if median.own is not None:
+        lines.append(f"{kit.name} {corner}: this audit's median |error| {100 * median.own:.3f}% over "
+                     f"{median.own_entries} kit grid points inside the measured data and enable tables, "
                      f"|kit - measured| / |measured|")
     if check.kit_agree < check.count:
         lines.append(f"{kit.name} {corner}: signoff reads its own copy of the kit's Liberty, which differs from "

@@ -31,6 +31,9 @@ SAME_RUN = 1e-8
 # relative agreement of signoff's six-digit picoseconds with a value recomputed here
 SIX_DIGITS = 5e-6
 
+# status of every row of a corner whose libraries are left out
+CORNER_LEFT_OUT = "corner left out"
+
 MISSING_DISABLE = "missing disable arc"
 MISSING_ARC = "missing arc"
 MISMATCH = "sense or when mismatch"
@@ -38,9 +41,10 @@ DRIVER_ON = "capacitance measured with the driver on"
 NO_PARASITICS = "capacitance from a netlist without junctions or wiring"
 RECHARACTERISE = "re-characterise"
 DISABLE_CONVENTION = "disable convention differs"
+UNLIKE_CORNER = "kit corner unlike the device models"
 NONE = "none"
 ACTIONS = (MISSING_DISABLE, MISSING_ARC, MISMATCH, DRIVER_ON, NO_PARASITICS, RECHARACTERISE, DISABLE_CONVENTION,
-           NONE)
+           UNLIKE_CORNER, NONE)
 
 RULES = {
     MISSING_DISABLE: "the kit has a three_state pin without a three_state_disable arc",
@@ -54,6 +58,9 @@ RULES = {
                     + " or ".join(f"{bound:g}% ({kind} netlists)" for kind, bound in RECHARACTERISE_PCT.items()),
     DISABLE_CONVENTION: f"the median ratio of shipped to measured disable delay over the covered entries lies "
                         f"outside 1/{DISABLE_FACTOR:g} to {DISABLE_FACTOR:g}",
+    UNLIKE_CORNER: "at a corner other than the typical one, the reference cells' (inverter and buffer) median "
+                   "kit/measured ratio of the row's table differs from its value at the typical corner by more "
+                   "than 10%, in the direction of the row's median error",
     NONE: "none of the above",
 }
 
@@ -100,6 +107,9 @@ class Row:
     entries: list[Entry] = field(default_factory=list)
     actions: list[str] = field(default_factory=list)
     evidence: list[str] = field(default_factory=list)
+    # shorter evidence for the committed summary, by position in evidence; None keeps the full text
+    # and an empty text leaves it out, where a column of the summary already gives it
+    brief: dict[int, str] = field(default_factory=dict)
 
     @property
     def errors(self) -> list[float]:
@@ -121,9 +131,15 @@ class Row:
     def in_library(self) -> bool:
         return self.status == "in library" or self.status == "Imzed only"
 
-    def act(self, action: str, evidence: str):
+    def act(self, action: str, evidence: str, brief: str | None = None):
         self.actions.append(action)
         self.evidence.append(f"{action}: {evidence}")
+        if brief is not None:
+            self.brief[len(self.evidence) - 1] = f"{action}: {brief}" if brief else ""
+
+    def brief_evidence(self) -> list[str]:
+        return [self.brief.get(number, text) for number, text in enumerate(self.evidence)
+                if self.brief.get(number, text)]
 
 
 @dataclass
@@ -207,7 +223,7 @@ def recharacterise_rule(row: Row, netlist_kind: str):
     bound = RECHARACTERISE_PCT[netlist_kind]
     if row.entries and 100 * row.median_abs > bound:
         row.act(RECHARACTERISE, f"median |error| {100 * row.median_abs:.2f}% over {len(row.entries)} entries, "
-                                f"above {bound:g}% for {netlist_kind} netlists")
+                                f"above {bound:g}% for {netlist_kind} netlists", brief="")
 
 
 def disable_rule(row: Row):
@@ -391,16 +407,27 @@ def check_header(written, kit_library, path):
                                 f"{kit_library.attributes.get(key)!r}")
 
 
-def read_inputs(kit, corner: str, cells: list[str], libs: Path, out: Path) -> CornerInputs:
-    """Kit Liberty, written libraries, results and left-out items of one corner."""
+def read_inputs(kit, corner: str, cells: list[str], libs: Path, out: Path, corner_reason: str | None = None) \
+        -> CornerInputs:
+    """Kit Liberty, written libraries, results and left-out items of one corner.
+
+    corner_reason, the reason a corner is left out of the libraries, makes every row of the corner
+    "not in library"; its measured values then come from the results alone, which every cell
+    that the left-out report does not name must have."""
     kit_library = read_kit(kit, corner, cells)
     left_out = read_left_out(left_out_report(out, kit, corner), kit, corner)
+    if corner_reason is not None:
+        left_out.corner = f"{CORNER_LEFT_OUT}: {corner_reason}"
     written, results = {}, {}
     for cell in cells:
         library = Path(libs) / kit.name / corner / f"{cell}.lib"
         result = out / "results" / kit.name / corner / f"{cell}.json"
         written[cell] = None
-        if library.is_file():
+        if corner_reason is not None:
+            if not result.is_file() and cell not in left_out.cells:
+                raise FindingsError(f"{result} is missing: the {corner} corner is left out of the libraries, "
+                                    f"so its findings come from the measured results alone")
+        elif library.is_file():
             written[cell] = read_kit_liberty(library, [cell])
             check_header(written[cell], kit_library, library)
             if not result.is_file():
@@ -650,16 +677,23 @@ LEGEND = ("Each row compares one table of the kit's Liberty with Imzed's measure
           "sense without a when condition, where the kit has one.")
 
 
-def markdown_table(rows: list[Row], corner_column: bool) -> list[str]:
+def status_text(row: Row) -> str:
+    """The row's status, with the reason of a left-out corner given once under Corners instead."""
+    marker = f"not in library: {CORNER_LEFT_OUT}:"
+    return f"not in library: {CORNER_LEFT_OUT} (see Corners)" if row.status.startswith(marker) else row.status
+
+
+def markdown_table(rows: list[Row], corner_column: bool, brief: bool = False) -> list[str]:
     head = ["Corner"] if corner_column else []
     head += ["Cell", "Arc", "Table", "Status", "Kit", "Measured", "Median", "Median \\|error\\|", "Worst", "Entries",
              "Actions", "Evidence"]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for row in rows:
         cells = [row.corner] if corner_column else []
-        cells += [row.cell, arc_text(row), row.table, row.status, number(row.shipped, 4), number(row.measured, 4),
-                  shown_percent(row.median), shown_percent(row.median_abs, sign="-"), shown_percent(row.worst),
-                  str(len(row.entries)), "; ".join(row.actions), "; ".join(row.evidence)]
+        cells += [row.cell, arc_text(row), row.table, status_text(row), number(row.shipped, 4),
+                  number(row.measured, 4), shown_percent(row.median), shown_percent(row.median_abs, sign="-"),
+                  shown_percent(row.worst), str(len(row.entries)), "; ".join(row.actions),
+                  "; ".join(row.brief_evidence() if brief else row.evidence)]
         lines.append("| " + " | ".join(markdown_cell(cell) for cell in cells) + " |")
     return lines
 
@@ -668,16 +702,77 @@ def action_counts(rows: list[Row]) -> dict[str, int]:
     return {action: sum(1 for row in rows if action in row.actions) for action in ACTIONS}
 
 
-def count_lines(rows: list[Row]) -> list[str]:
-    lines = ["| Action | Rows | Rule |", "|---|---|---|"]
-    lines += [f"| {action} | {count} | {markdown_cell(RULES[action])} |"
-              for action, count in action_counts(rows).items()]
+def count_lines(rows: list[Row], corners: list[str]) -> list[str]:
+    """Rows per action and corner, with the rule of each action."""
+    lines = ["| Action | " + " | ".join(corners) + " | Rule |", "|" + "---|" * (len(corners) + 2)]
+    by_corner = {corner: action_counts([row for row in rows if row.corner == corner]) for corner in corners}
+    lines += [f"| {action} | " + " | ".join(str(by_corner[corner][action]) for corner in corners)
+              + f" | {markdown_cell(RULES[action])} |" for action in ACTIONS]
+    lines.append("| rows | " + " | ".join(str(sum(1 for row in rows if row.corner == corner)) for corner in corners)
+                 + " | a row can carry several actions |")
     return lines
 
 
-def write_markdown(rows: list[Row], path: Path, kit_name: str, corner: str, failures: list[str]):
+@dataclass
+class CornerMedian:
+    """The kit median error of one corner, from signoff where it judges the corner and from the audit."""
+    corner: str
+    left_out: str | None
+    signoff: float | None = None
+    signoff_entries: int = 0
+    signoff_key: str = ""
+    own: float | None = None
+    own_entries: int = 0
+
+
+def own_median(rows: list[Row], corner: str, left_out: bool) -> tuple[float | None, int]:
+    """Median |error| of the data and enable delay and slew tables of a corner: of the rows in the
+    library, or of every measured row where the corner is left out."""
+    errors = [abs(entry.error) for row in rows if row.corner == corner and row.arc_class in ("data", "enable")
+              and row.table in TABLE_NAMES and (left_out or row.in_library) for entry in row.entries]
+    return (statistics.median(errors) if errors else None), len(errors)
+
+
+def median_lines(medians: list[CornerMedian]) -> list[str]:
+    lines = ["| Corner | Libraries | signoff's kit median error | This audit's median \\|error\\| |", "|---|---|---|---|"]
+    for median in medians:
+        written = "left out" if median.left_out else "written"
+        if median.signoff is None:
+            judged = "none: the corner is left out, so signoff judges no table there"
+        else:
+            judged = (f"{100 * median.signoff:.2f}% over {median.signoff_entries} entries at the written grid "
+                      f"points, \\|own - kit\\| / \\|kit\\| ({median.signoff_key} of report.json)")
+        own = "no entries" if median.own is None else \
+            f"{100 * median.own:.2f}% over {median.own_entries} kit grid points, \\|kit - measured\\| / \\|measured\\|"
+        lines.append(f"| {median.corner} | {written} | {judged} | {own} |")
+    return lines
+
+
+MEDIAN_LEGEND = ("signoff's figure is the one that judges a corner's libraries. Where signoff gives none, "
+                 "because the corner is left out, the audit's own median stands alone. It is taken over the "
+                 "data and enable delay and slew tables, of the arcs in the library at a written corner and of "
+                 "every measured arc at a left-out corner, at the kit's grid points, so it differs from "
+                 "signoff's figure, which is taken at the written grid points and relative to the kit.")
+
+
+def corner_lines(medians: list[CornerMedian], ratio_table: list[str], unlike_notes: list[str]) -> list[str]:
+    lines = ["## Corners", "", MEDIAN_LEGEND, "", *median_lines(medians), ""]
+    lines += [f"- {median.corner} is left out of the libraries: {median.left_out}" for median in medians
+              if median.left_out]
+    if any(median.left_out for median in medians):
+        lines.append("")
+    lines += ["### Reference cells against the typical corner", "",
+              "Median kit/measured ratio of the reference cells' tables at each corner, and its change from "
+              "the typical corner, which the action kit corner unlike the device models weighs.", "",
+              *ratio_table, *([""] if ratio_table and unlike_notes else []), *unlike_notes, ""]
+    return lines
+
+
+def write_markdown(rows: list[Row], path: Path, kit_name: str, corner: str, failures: list[str],
+                   corners: list[str] | None = None):
     lines = [f"# Findings against the kit's tables, {kit_name} {corner}", "", LEGEND, "", "## Actions", "",
-             *count_lines(rows), ""]
+             *count_lines(rows, [corner]), ""]
+    lines += corners or []
     if failures:
         lines += ["## Checks that could not run", "", *[f"- {failure}" for failure in failures], ""]
     lines += ["## Rows", "", *markdown_table(rows, corner_column=False)]
@@ -685,16 +780,23 @@ def write_markdown(rows: list[Row], path: Path, kit_name: str, corner: str, fail
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_summary(rows: list[Row], path: Path, kit_name: str, command: str, commit: str, failures: list[str]):
+def write_summary(rows: list[Row], path: Path, kit_name: str, command: str, commit: str, failures: list[str],
+                  corner_names: list[str], corners: list[str] | None = None, histograms: list[str] | None = None):
     acting = [row for row in rows if row.actions != [NONE]]
     lines = [f"Generated by `{command}` on commit {commit}. Do not edit.", "",
              f"# Findings against the kit's tables, {kit_name}", "",
              LEGEND + " Rows without an action are left out here, and the full table of each corner is "
              f"findings.{kit_name}.CORNER.md in the reports folder of the audit's output.", "", "## Actions", "",
-             *count_lines(rows), ""]
+             *count_lines(rows, corner_names), ""]
+    lines += corners or []
+    if histograms:
+        lines += ["## Histograms", "", "Signed error (kit - measured) / |measured| of every entry compared, per corner "
+                  "and arc class.", "", "```", *histograms, "```", ""]
     if failures:
         lines += ["## Checks that could not run", "", *[f"- {failure}" for failure in failures], ""]
-    lines += ["## Rows with an action", "", *markdown_table(acting, corner_column=True)]
+    lines += ["## Rows with an action", "", "The evidence is shortened here: the median |error| of a re-characterise "
+              "row is its own column, and the reference cells' ratios stand under Corners. The full evidence is "
+              f"in findings.{kit_name}.CORNER.md.", "", *markdown_table(acting, corner_column=True, brief=True)]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
 

@@ -18,3 +18,25 @@ module sg13g2_a21oi_1 (A1, A2, B1, Y);
 
   assign Y = !((A1 & A2) | B1);
 endmodule
+
+module sg13g2_inv_1 (A, Y);
+  input A;
+  output Y;
+
+  assign Y = !A;
+endmodule
+
+module sg13g2_buf_1 (A, X);
+  input A;
+  output X;
+
+  assign X = A;
+endmodule
+
+module sg13g2_nand2_1 (A, B, Y);
+  input A;
+  input B;
+  output Y;
+
+  assign Y = !(A & B);
+endmodule

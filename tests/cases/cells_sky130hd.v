@@ -34,3 +34,25 @@ module sky130_fd_sc_hd__mux2i_1 (A0, A1, S, Y);
 
   assign Y = (!A0 & !S) | (!A1 & S);
 endmodule
+
+module sky130_fd_sc_hd__inv_1 (A, Y);
+  input A;
+  output Y;
+
+  assign Y = !A;
+endmodule
+
+module sky130_fd_sc_hd__buf_1 (A, X);
+  input A;
+  output X;
+
+  assign X = A;
+endmodule
+
+module sky130_fd_sc_hd__nand2_1 (A, B, Y);
+  input A;
+  input B;
+  output Y;
+
+  assign Y = !(A & B);
+endmodule
