@@ -435,6 +435,11 @@ new user would, not in a review round of the plan.
      - No fix in the decks, which are not the cause. Both corners stay out
        of the written libraries and stand in ``signoff/pending`` with
        their medians and the cause, which ``doc/kit_corners.rst`` gives.
+       Later built: inv_1 and buf_1 are characterised at every corner as
+       the audit's reference cells, the audit writes the findings of the
+       left-out corners, and the action "kit corner unlike the device
+       models" flags each row of a corner that spreads from the typical
+       one further than the device models do.
      - ``python3 -m imzed.audit.spread --kit sky130hd`` and its committed
        report ``reports/kit_corner_spread.sky130hd.md``, and
        ``tests/test_spread.py``, whose one point is checked against the
@@ -461,3 +466,19 @@ new user would, not in a review round of the plan.
      - medium
      - Not built yet. Held by ``imzed:audit:equal-external-load``.
      - none yet
+   * - J5
+     - ``abc -liberty`` still fails once the inverter and the buffer give
+       ABC three cell classes: with inv_1, buf_1 and mux2i_1 (or
+       sg13g2_a21oi_1) none is a two-input gate, and ABC's mapper stops on
+       an assertion (``Nf_ManCutMatch``, no match for both phases of a
+       node). Given one file per cell, ABC also reads each on its own and
+       stops with "Current library is not available".
+     - high
+     - Built. nand2_1 of each kit joins the release, characterised and
+       judged like every other cell, and ``imzed.synth`` merges a corner's
+       libraries into one for ABC, refusing libraries whose headers or
+       templates differ. The ``abc -g`` path and the gate maps are removed.
+     - ``tests/test_synth.py``: the mapping of both kits with ``abc
+       -liberty``, simulated against the RTL; the libraries without
+       nand2_1, on which ABC stops; the merge of three libraries, and of
+       libraries whose headers or templates differ, which fails.

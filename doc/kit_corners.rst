@@ -61,3 +61,17 @@ Switching to the older set is no cure. At tt it already differs from the kit
 by up to 27% at the middle point (kit over measured 0.93 to 1.27), and it is
 not the set that ``signoff`` judges with. Mixing the two sets between corners
 would not be an honest characterisation either.
+
+On the extracted reference cells
+--------------------------------
+
+Since inv_1 and buf_1 are in the release, ``imzed audit`` measures the same
+shift on their extracted netlists, as characterised, over every kit grid point
+of their tables rather than three points, and flags each row of a corner whose
+table moved by more than 10% from the typical corner in the row's direction
+(action "kit corner unlike the device models"). On commit 93fbf04 the pooled
+kit over measured ratio of the two cells moved from tt by -10.7% (cell_rise),
+-6.4%, -10.4% (rise_transition) and -2.9% at ff, and by +10.6% to +21.6% on
+all four tables at ss. The SG13G2 kit's fast and slow corners moved by at most
+0.7% from typ. ``reports/findings.sky130hd.md``, section Corners, gives the
+ratios per cell and table.

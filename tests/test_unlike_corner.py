@@ -306,3 +306,17 @@ def test_brief_evidence_of_the_summary():
     assert target.actions == [UNLIKE_CORNER, RECHARACTERISE]
     assert len(target.evidence) == 2
     assert target.brief_evidence() == [f"{UNLIKE_CORNER}: reference cells' cell_rise +15.0% against tt"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[[corner]\n", "cannot read the corners"),
+    ('[[corner]]\nname = "tt"\n[[corner]]\nname = "nokit"\n', "corners nokit that kit sky130hd lacks"),
+    ('[library]\ncells = []\n', "cannot read the corners"),
+])
+def test_garbled_configuration_fails(tmp_path, monkeypatch, text, message):
+    import imzed.flow
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "sky130hd.toml").write_text(text)
+    monkeypatch.setattr(imzed.flow, "ROOT", tmp_path)
+    with pytest.raises(UsageError, match=message):
+        configured_corners(KIT)
