@@ -76,8 +76,15 @@ Faults in the plan
      - The project's own reader will compare every slot with ``report_dcalc``
        on the Liberty of that slot's corner. OpenSTA will read the file once,
        with ff as minimum and ss as maximum.
-     - Not built yet (Release 2, SDF). Held by ``imzed:sdf:slot-check`` and
-       ``imzed:fault:sdf-typical-from-fast``.
+     - Built. ``imzed sdf slots`` compares every slot of the written file,
+       read by the project's reader, with ``report_dcalc`` on its own
+       corner's libraries: min with ``-min`` on fast, typ with ``-max`` on
+       typical, max with ``-max`` on slow, within 0.5% or 0.1 ps. The fault
+       ``sdf_typical_from_fast`` of ``signoff/sg13g2.toml`` writes typ from
+       the fast corner and fails the typ parts; ``tests/test_sdf_writer.py``
+       holds the bound on both sides, unordered triples in both orders, a
+       part without a report, and a missing slow library that fails the max
+       parts alone.
    * - F4
      - OpenSTA ignores a bus SPEF that holds capacitance without resistance
        and gives no warning. A SPEF with resistance adds its capacitance on
@@ -87,8 +94,12 @@ Faults in the plan
      - The bus wire capacitance will be set with ``set_load`` in the SDC. The
        writer will add every pin on the net to it, the driver's own pin
        included, as OpenSTA does.
-     - Not built yet (Release 2, SDF). Held by ``imzed:sdf:writer`` and
-       ``imzed:sdf:slot-check``.
+     - Built. The writer sums every pin on the net, each driver's own
+       three-state pin included, with the net's and the port's
+       ``set_load``, per output edge. ``tests/test_sdf_writer.py``
+       (``test_one_slot_by_hand``) works the load out pin by pin and
+       interpolates the Liberty table by hand, and the slot check agrees with
+       ``report_dcalc`` on every slot of both kits' bus designs.
    * - F5
      - ``write_path_spice`` needs a subcircuit for every X card, the kit's
        device subcircuits included, and those exist only inside the model

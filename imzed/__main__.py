@@ -23,14 +23,21 @@ def main(argv=None):
     for name, text, _, _ in COMMANDS:
         command = commands.add_parser(name, help=text)
 
-        # the SDF reader needs no kit or corner
+        # the SDF reader needs no kit or corner; the writer and its checks take the kit's bus design
         if name == "sdf":
-            command.add_argument("action", choices=("check",))
-            command.add_argument("file")
+            command.add_argument("action", choices=("check", "write", "slots", "readback"),
+                                 help="check: read FILE and print its annotation; write: the bus design's SDF "
+                                      "of --kit; slots: each slot of it against report_dcalc; readback: "
+                                      "OpenSTA's annotation of it")
+            command.add_argument("file", nargs="?", help="SDF file (check: required; slots and readback: "
+                                                         "default OUT/sdf/KIT.bus.sdf)")
             command.add_argument("--liberty", action="append",
                                  help="Liberty of the SDF's cells, for its three-state paths")
             command.add_argument("--state", action="append", metavar="INSTANCE/PIN=LEVEL",
                                  help="pin level that selects COND entries")
+            command.add_argument("--kit", help="sky130hd or ihp-sg13g2 (write, slots, readback)")
+            command.add_argument("--libs", default="lib", help="folder of KIT/CORNER/CELL.lib (default: lib)")
+            command.add_argument("--out", default="build", help="folder of everything written (default: build)")
             continue
         command.add_argument("--kit", required=True, help="sky130hd or ihp-sg13g2")
         command.add_argument("--corner", action="append", required=True,

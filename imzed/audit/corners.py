@@ -1,10 +1,4 @@
-"""Kit corners weighed against the typical corner on the reference cells.
-
-The reference cells are an inverter and a buffer, characterised like every other cell. At each
-corner their kit over measured ratio shows how far the kit's tables lie from the device models
-that Imzed simulates with. Where that ratio moves from its value at the typical corner by more
-than UNLIKE_PCT, the kit's corner spreads from its typical corner otherwise than the device
-models do, and every row whose error points the same way is flagged."""
+"""Kit corners against the typical corner."""
 
 import math
 import statistics

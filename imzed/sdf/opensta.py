@@ -41,6 +41,8 @@ SENSE = re.compile(r"^Arc sense: (\S+)$")
 ROLE = re.compile(r"^Arc type: ([a-z ]+)$")
 ARC = re.compile(r"^(\S+) (\^|v) -> (\S+) (\^|v|0Z|1Z|Z0|Z1)$")
 DELAY = re.compile(r"^Delay = (-?\d+\.(\d+))$")
+SLEW = re.compile(r"^Slew = (-?\d+\.(\d+))$")
+ANNOTATED = re.compile(r"^Annotated value = (-?\d+\.(\d+))$")
 SEPARATOR = re.compile(r"^\.{10,}$")
 END = re.compile(r"^end of report, (\d+) paths$")
 
@@ -61,6 +63,8 @@ class ReportEdge:
     when: str
     sdf_cond: str
     delays: dict[str, dict[str, float]] = field(default_factory=dict)
+    slews: dict[str, dict[str, float]] = field(default_factory=dict)
+    annotated: dict[str, dict[str, float]] = field(default_factory=dict)
 
     @property
     def name(self) -> str:
@@ -102,8 +106,10 @@ class _Lines:
         raise OpenStaError(f"report line {self.number}: {message}: {line.strip()!r}")
 
 
-def parse_report(text: str) -> Report:
-    """Every arc delay of the report written by sta/write_sdf.tcl, in ps."""
+def parse_report(text: str, annotated: bool = False) -> Report:
+    """Every arc delay and slew of the report written by sta/arcs.tcl, in ps.
+
+    With annotated, each arc may carry the value that an SDF annotated, which is kept apart."""
     lines = _Lines(text)
     unit_ps = None
     digits = set()
@@ -165,8 +171,10 @@ def parse_report(text: str) -> Report:
                                                                when, sdf_cond))
             if (found.role, found.sense, found.when, found.sdf_cond) != (role, sense, when, sdf_cond):
                 lines.fail(f"edge {index} differs between the min and max paths")
-            delays = _read_block(lines, found, digits)
+            delays, slews, values = _read_block(lines, found, digits, annotated)
             found.delays[analysis] = {edge: value * unit_ps for edge, value in delays.items()}
+            found.slews[analysis] = {edge: value * unit_ps for edge, value in slews.items()}
+            found.annotated[analysis] = {edge: value * unit_ps for edge, value in values.items()}
         if LIBRARY.match(lines.peek()):
             lines.take()
             lines.fail(f"more reports than the {len(listed)} edges listed")
@@ -185,8 +193,8 @@ def parse_report(text: str) -> Report:
     return Report(time_unit_ps=unit_ps, digits=digits.pop(), edges=list(edges.values()))
 
 
-def _read_block(lines: _Lines, edge: ReportEdge, digits: set) -> dict[str, float]:
-    """Delays of one report_dcalc block by output edge, in the report's unit."""
+def _read_block(lines: _Lines, edge: ReportEdge, digits: set, annotated: bool = False) -> tuple[dict, dict, dict]:
+    """Delays, slews and annotated values of one report_dcalc block by output edge, in the report's unit."""
     for pattern, value in ((LIBRARY, None), (CELL, edge.cell), (SENSE, edge.sense), (ROLE, edge.role)):
         match = pattern.match(lines.take())
         if not match:
@@ -194,7 +202,7 @@ def _read_block(lines: _Lines, edge: ReportEdge, digits: set) -> dict[str, float
         if value is not None and match[1] != value:
             lines.fail(f"expected {value} for {edge.name}")
 
-    delays = {}
+    delays, slews, values = {}, {}, {}
     while True:
         while lines.more() and not lines.peek().strip():
             lines.take()
@@ -206,12 +214,24 @@ def _read_block(lines: _Lines, edge: ReportEdge, digits: set) -> dict[str, float
         if arc[4] in delays:
             lines.fail("output edge given twice")
 
-        # read up to the separator, with one delay
-        delay = None
+        # read up to the separator, with one delay, one slew and at most one annotated value
+        delay = slew = value = None
         while True:
             line = lines.take()
             if SEPARATOR.match(line):
                 break
+            if line.startswith("Annotated") and annotated:
+                match = ANNOTATED.match(line)
+                if not match or value is not None:
+                    lines.fail("unreadable or repeated annotated value")
+                value = float(match[1])
+                continue
+            if line.startswith("Slew"):
+                match = SLEW.match(line)
+                if not match or slew is not None:
+                    lines.fail("unreadable or repeated slew")
+                slew = float(match[1])
+                continue
             if PROBLEM.match(line) or line.startswith("Annotated"):
                 lines.fail("not a calculated delay")
             if line.startswith(("Library:", "path ", "edge ", "instance ", "end of report")) or ARC.match(line):
@@ -225,9 +245,13 @@ def _read_block(lines: _Lines, edge: ReportEdge, digits: set) -> dict[str, float
         if delay is None:
             lines.fail(f"arc {arc[2]} {arc[4]} of {edge.name} has no delay")
         delays[arc[4]] = delay
+        if slew is not None:
+            slews[arc[4]] = slew
+        if value is not None:
+            values[arc[4]] = value
     if not delays:
         lines.fail(f"no arc in the report of {edge.name}")
-    return delays
+    return delays, slews, values
 
 
 

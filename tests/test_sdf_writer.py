@@ -1,0 +1,336 @@
+"""The SDF writer, its design reader and its slot check."""
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from imzed.kits import get_kit
+from imzed.sdf.design import DesignError, read_constraints, read_netlist
+from imzed.sdf.opensta import Report, ReportEdge
+from imzed.sdf.slots import SlotError, compare, least_bus_slews, report_lines
+from imzed.sdf.writer import DESIGNS, TOP, write
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases" / "sdf"
+SG13G2 = get_kit("ihp-sg13g2")
+SKY130 = get_kit("sky130hd")
+
+
+def design(kit=SG13G2):
+    netlist, sdc = (ROOT / path for path in DESIGNS[kit.name])
+    found = read_netlist(netlist, TOP)
+    return found, read_constraints(sdc, found)
+
+
+def written(kit=SG13G2, libs=ROOT / "lib", left_out=None):
+    found, constraints = design(kit)
+    return write(kit, found, constraints, libs, left_out or {}, lambda corner: f"nokit:liberty:{corner}/present",
+                 "test")
+
+
+def slots_of(result, instance, source, sink, condition=None):
+    paths = [path for path in result.paths if (path.instance, path.source, path.sink, path.condition)
+             == (instance, source, sink, condition)]
+    assert len(paths) == 1
+    return paths[0].slots
+
+
+# one slot by hand
+
+def test_one_slot_by_hand():
+    # driver0 A to Z rising at typ, from lib/ihp-sg13g2/typ: the bus holds three ebufn_2 Z pins
+    # (rise_capacitance 0.00584253 pF each), a21oi_1 A1 (rise_capacitance 0.0022337 pF) and the
+    # set_load of 0.01 pF; the input edge is the SDC's 0.1 ns
+    load = 3 * 0.00584253 + 0.0022337 + 0.01
+    slew = 0.1
+
+    # cell_rise of A to Z between slews 0.0966 and 0.174 and loads 0.0173973 and 0.0512993
+    s = (slew - 0.0966) / (0.174 - 0.0966)
+    t = (load - 0.0173973) / (0.0512993 - 0.0173973)
+    by_hand = ((1 - s) * (1 - t) * 0.122357 + s * (1 - t) * 0.1477554 + (1 - s) * t * 0.2220571
+               + s * t * 0.2470894) * 1000
+    result = written()
+    slots = slots_of(result, "driver0", "A", "Z")
+    print(f"load {load:.8f} pF, by hand {by_hand:.4f} ps, written {slots['01']}")
+    assert slots["01"][1] == pytest.approx(by_hand, abs=1e-3)
+    # report_dcalc -max on the same libraries printed 0.159827 ns
+    assert slots["01"][1] == pytest.approx(159.827, abs=1e-3)
+    # the falling edge takes the fall capacitances and cell_fall, which give 142.751 ps in report_dcalc
+    assert slots["10"][1] == pytest.approx(142.751, abs=1e-3)
+
+
+def test_enable_path_slots_come_from_their_own_arcs():
+    # report_dcalc -max at typ: enable Z1 125.336, Z0 127.319; disable 0Z 125.835, 1Z 75.168
+    slots = slots_of(written(), "driver0", "TE_B", "Z")
+    typ = {slot: parts[1] for slot, parts in slots.items()}
+    print(typ)
+    assert typ == pytest.approx({"0Z": 125.835, "Z1": 125.336, "1Z": 75.168, "Z0": 127.319}, abs=1e-3)
+
+
+def test_written_file_has_six_delvals_on_enable_paths_and_one_timescale():
+    text = written().text
+    print(text)
+    assert text.count("(TIMESCALE 1ps)") == 1
+    assert "(IOPATH TE_B Z () () (" in text
+    assert text.count("(IOPATH A Z (") == 3
+    assert "(CONDELSE (IOPATH B1 Y" in text and text.count("(COND A1 == 1'b") == 3
+
+
+# empty parts
+
+def test_left_out_corners_are_listed_and_typical_alone_is_written():
+    result = written(SKY130, left_out={"ff": "planted", "ss": "planted"})
+    assert "(IOPATH A Z (:" in result.text and ":) (:" in result.text
+    assert result.empty and not result.failing
+    assert {empty.part for empty in result.empty} == {"min", "max"}
+    assert all("nokit:liberty:" in empty.reason for empty in result.empty)
+
+
+def test_missing_slow_library_empties_the_max_part_alone(tmp_path):
+    libs = tmp_path / "lib"
+    shutil.copytree(ROOT / "lib" / "ihp-sg13g2", libs / "ihp-sg13g2")
+    (libs / "ihp-sg13g2" / "slow" / "sg13g2_a21oi_1.lib").unlink()
+    result = written(libs=libs)
+    print(result.text)
+    assert result.failing and {empty.part for empty in result.failing} == {"max"}
+    assert "sg13g2_a21oi_1" in result.failing[0].reason and "no pending row" in result.failing[0].reason
+    slots = slots_of(result, "driver0", "A", "Z")
+    assert slots["01"][0] is not None and slots["01"][1] is not None and slots["01"][2] is None
+
+
+# design and constraints
+
+NETLIST = """module bus (a, y);
+  input a;
+  output y;
+  sg13g2_inv_1 u1 (.A(a), .Y(y));
+endmodule
+"""
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text + "wire stray;\n", "text outside a module"),
+    (lambda text: text.replace("(.A(a), .Y(y))", "(.A(a), .Y(w))"), "undeclared nets w"),
+    (lambda text: text.replace(".A(a)", "a"), "cannot read the connection"),
+    (lambda text: text.replace(".Y(y)", ".A(y)"), "pin A connected twice"),
+    (lambda text: text.replace("module bus", "module other"), "0 modules bus"),
+    (lambda text: text.replace("  sg13g2_inv_1 u1 (.A(a), .Y(y));\n", ""), "has no instance"),
+    (lambda text: text.replace("(a, y)", "(a)"), "differ from the inputs and outputs"),
+    (lambda text: text.replace("input a;", "inout a;"), "cannot read"),
+])
+def test_garbled_netlist_fails(tmp_path, change, message):
+    path = tmp_path / "bus.v"
+    path.write_text(change(NETLIST))
+    with pytest.raises(DesignError, match=message):
+        read_netlist(path, "bus")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(DesignError, match="cannot read"):
+        read_netlist(tmp_path / "none.v", "bus")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("set_input_transition 0.1 [all_inputs]\ncreate_clock -period 1\n", "not a command the writer reads"),
+    ("set_input_transition x [all_inputs]\n", "not a number"),
+    ("set_input_transition -0.1 [all_inputs]\n", "below zero"),
+    ("set_input_transition 0.1 [get_ports nokit]\n", "names nokit"),
+    ("set_input_transition 0.1 [all_inputs]\nset_load 0.01 [get_nets nokit]\n", "names nokit"),
+    ("set_load 0.01 [get_ports y]\n", "no input transition on a"),
+    ("set_input_transition 0.1 [get_nets a]\n", "applies to ports"),
+])
+def test_garbled_constraints_fail(tmp_path, text, message):
+    netlist = tmp_path / "bus.v"
+    netlist.write_text(NETLIST)
+    path = tmp_path / "bus.sdc"
+    path.write_text(text)
+    with pytest.raises(DesignError, match=message):
+        read_constraints(path, read_netlist(netlist, "bus"))
+
+
+def test_constraints_read():
+    found, constraints = design()
+    assert constraints.transitions == {port: 0.1 for port in found.inputs}
+    assert constraints.net_loads == {"bus": 0.01} and constraints.port_loads == {"y": 0.005}
+
+
+# the slot check on made-up reports
+
+def edge(instance="u1", source="A", sink="Y", role="combinational", when="", sdf_cond="", delays=None, slews=None):
+    found = ReportEdge(instance, "cell", source, sink, 0, role, "negative_unate", when, sdf_cond)
+    found.delays = delays or {}
+    found.slews = slews or {}
+    return found
+
+
+SDF = """(DELAYFILE (SDFVERSION "3.0") (TIMESCALE 1ps)
+  (CELL (CELLTYPE "cell") (INSTANCE u1) (DELAY (ABSOLUTE (IOPATH A Y ({rise}) ({fall}))))))
+"""
+
+
+def report(rise_min, rise_max, fall_min=10.0, fall_max=20.0):
+    return Report(1.0, 6, [edge(delays={"min": {"^": rise_min, "v": fall_min}, "max": {"^": rise_max, "v": fall_max}})])
+
+
+def check_of(rise, fall="10:15:20", reports=None):
+    reports = reports if reports is not None else {"min": report(100.0, 0.0), "typ": report(0.0, 150.0, 10.0, 15.0),
+                                                  "max": report(0.0, 200.0)}
+    found = compare(SDF.format(rise=rise, fall=fall), reports, {})
+    print("\n".join(report_lines(found)))
+    return found
+
+
+@pytest.mark.parametrize("rise, passes", [
+    ("100.499:150:200", True), ("100.501:150:200", False), ("99.501:150:200", True), ("99.499:150:200", False),
+    ("100:150.749:200", True), ("100:150.751:200", False), ("100:150:199.001", True), ("100:150:198.999", False),
+])
+def test_bound_just_inside_and_past(rise, passes):
+    # 0.5% of 100, 150 and 200 ps is 0.5, 0.75 and 1.0 ps
+    assert check_of(rise).ok == passes
+
+
+@pytest.mark.parametrize("fall, passes", [("10.099:15:20", True), ("10.101:15:20", False),
+                                          ("9.901:15:20", True), ("9.899:15:20", False)])
+def test_absolute_bound_of_small_values(fall, passes):
+    # 0.5% of 10 ps is 0.05 ps, below the bound's 0.1 ps
+    assert check_of("100:150:200", fall).ok == passes
+
+
+@pytest.mark.parametrize("case, rise", [("typ_above_max", (100.0, 250.0, 200.0)),
+                                        ("min_above_typ", (180.0, 150.0, 200.0))])
+def test_unordered_triples_are_flagged_in_both_orders(case, rise):
+    reports = {"min": report(rise[0], 0), "typ": report(0, rise[1], 10.0, 15.0), "max": report(0, rise[2])}
+    found = compare((CASES / f"triples_{case}.sdf").read_text(), reports, {})
+    print("\n".join(report_lines(found)))
+    assert found.ok and len(found.unordered) == 1 and found.unordered[0].startswith("u1 IOPATH A Y 01 ")
+
+
+def test_missing_report_fails_unless_listed():
+    reports = {"typ": report(0, 150.0, 10.0, 15.0)}
+    found = compare(SDF.format(rise=":150:", fall=":15:"), reports,
+                    {"min": ("left out by a pending row", True), "max": ("no library", False)})
+    verdicts = {(line.slot, line.part): line.passed for line in found.lines}
+    print(verdicts)
+    assert verdicts[("01", "min")] and not verdicts[("01", "max")] and verdicts[("01", "typ")]
+    assert not found.ok
+
+    # a value written for a part that has no report fails even where a row lists the corner
+    found = compare(SDF.format(rise="100:150:", fall=":15:"), reports, {"min": ("listed", True), "max": ("x", True)})
+    assert not [line for line in found.lines if (line.slot, line.part) == ("01", "min")][0].passed
+
+
+def test_slot_without_a_report_arc_fails():
+    reports = {part: Report(1.0, 6, [edge(source="B", delays={"min": {"^": 1}, "max": {"^": 1}})])
+               for part in ("min", "typ", "max")}
+    found = check_of("1:1:1", reports=reports)
+    assert not found.ok
+    assert any("no report_dcalc arc" in line.reason for line in found.lines)
+
+
+def test_garbled_sdf_fails():
+    from imzed.sdf.reader import SdfError
+    with pytest.raises(SdfError):
+        compare("(DELAYFILE (SDFVERSION \"3.0\") (CELL", {}, {})
+
+
+# the least slew of a bus
+
+def bus_design():
+    from imzed.sdf.design import Design, Instance
+    return Design("bus", ["a", "b", "e"], ["y"], ["bus"], [
+        Instance("d0", "t", {"A": "a", "TE_B": "e", "Z": "bus"}),
+        Instance("d1", "t", {"A": "b", "TE_B": "e", "Z": "bus"}),
+        Instance("u1", "c", {"A": "bus", "Y": "y"})])
+
+
+@pytest.mark.parametrize("first, second", [(30.0, 50.0), (50.0, 30.0)])
+def test_least_bus_slew_in_both_orders(first, second):
+    edges = [edge("d0", "A", "Z", slews={"min": {"^": first, "v": 40.0}}),
+             edge("d1", "A", "Z", slews={"min": {"^": second, "v": 45.0}}),
+             edge("d0", "TE_B", "Z", role="tristate disable", slews={"min": {"0Z": 0.0, "1Z": 0.0}}),
+             edge("d1", "TE_B", "Z", role="tristate enable", slews={"min": {"Z1": 60.0, "Z0": 35.0}})]
+    found = least_bus_slews(edges, bus_design())
+    print(found)
+    assert found == [("u1/A", "fall", pytest.approx(35e-12)), ("u1/A", "rise", pytest.approx(30e-12))]
+
+
+def test_bus_without_slews_of_each_edge_fails():
+    edges = [edge("d0", "A", "Z", slews={"min": {"^": 1.0}}), edge("d1", "A", "Z", slews={"min": {"^": 2.0}})]
+    with pytest.raises(SlotError, match="no data or enable slew of each edge"):
+        least_bus_slews(edges, bus_design())
+
+
+# the whole chain in OpenSTA
+
+def imzed(*words, cwd=ROOT):
+    done = subprocess.run([sys.executable, "-m", "imzed", *words], cwd=cwd, capture_output=True, text=True)
+    print(done.stdout, done.stderr)
+    return done
+
+
+@pytest.mark.tools
+def test_sg13g2_write_slots_and_readback(tmp_path):
+    out = str(tmp_path)
+    assert imzed("sdf", "write", "--kit", "ihp-sg13g2", "--out", out).returncode == 0
+    done = imzed("sdf", "slots", "--kit", "ihp-sg13g2", "--out", out)
+    assert done.returncode == 0 and "90 slot parts, 0 failed" in done.stdout
+    done = imzed("sdf", "readback", "--kit", "ihp-sg13g2", "--out", out)
+    assert done.returncode == 0 and "15 of 15 arcs annotated" in done.stdout
+
+
+@pytest.mark.tools
+def test_sky130_slots_list_the_left_out_parts_and_readback_refuses(tmp_path):
+    out = str(tmp_path)
+    assert imzed("sdf", "write", "--kit", "sky130hd", "--out", out).returncode == 0
+    done = imzed("sdf", "slots", "--kit", "sky130hd", "--out", out)
+    assert done.returncode == 0 and "64 empty and listed" in done.stdout
+    done = imzed("sdf", "readback", "--kit", "sky130hd", "--out", out)
+    assert done.returncode == 1 and "annotates nothing from a triple without them" in done.stdout
+
+
+@pytest.mark.tools
+def test_missing_slow_library_fails_the_max_parts_alone(tmp_path):
+    libs = tmp_path / "lib"
+    shutil.copytree(ROOT / "lib" / "ihp-sg13g2", libs / "ihp-sg13g2")
+    (libs / "ihp-sg13g2" / "slow" / "sg13g2_a21oi_1.lib").unlink()
+    out = str(tmp_path / "build")
+    done = imzed("sdf", "write", "--kit", "ihp-sg13g2", "--libs", str(libs), "--out", out)
+    assert done.returncode == 1 and "every max part is empty" in done.stdout
+    done = imzed("sdf", "slots", "--kit", "ihp-sg13g2", "--libs", str(libs), "--out", out)
+    failed = [line for line in done.stdout.splitlines() if line.startswith("FAIL")]
+    assert done.returncode == 1 and failed and all(" max: " in line for line in failed)
+    assert "30 failed" in done.stdout
+
+
+@pytest.mark.tools
+def test_bus_slew_of_a_disable_arc_fails(tmp_path, monkeypatch):
+    # a writer that lets the disable arcs' zero transition into the bus's least slew
+    import imzed.sdf.writer as writer
+    from imzed.sdf.command import slots_command
+    from types import SimpleNamespace
+    from imzed.liberty.reader import Table
+    original = writer._table
+
+    def zero_transition(timing, name, where):
+        # read the scalar zero transition of a disable arc as a table of zeros
+        table = timing.tables.get(name)
+        if table is not None and not table.index_1 and table.values == [[0.0]]:
+            return Table(index_1=[1e-3, 1e3], index_2=[1e-6, 1e3], values=[[0.0, 0.0], [0.0, 0.0]], template="")
+        return original(timing, name, where)
+
+    monkeypatch.setattr(writer, "DISABLE", "no such timing type")
+    monkeypatch.setattr(writer, "_table", zero_transition)
+    result = written()
+    path = tmp_path / "sdf" / "ihp-sg13g2.bus.sdf"
+    path.parent.mkdir()
+    path.write_text(result.text)
+    assert result.slews["min"]["bus"]["rise"][0] == 0.0
+    arguments = SimpleNamespace(kit="ihp-sg13g2", file=str(path), libs=str(ROOT / "lib"), out=str(tmp_path))
+    assert slots_command(arguments) == 1
+    text = (tmp_path / "reports" / "sdf_slots.ihp-sg13g2.txt").read_text()
+    failed = [line for line in text.splitlines() if line.startswith("FAIL")]
+    print("\n".join(failed))
+    assert failed and all(line.startswith("FAIL    pick IOPATH A1 Y") and " min: " in line for line in failed)
