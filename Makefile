@@ -17,7 +17,8 @@ test: install
 	$(PYTHON) -m pytest -v
 
 # every cell of both kits at every corner, the own checks, signoff, the Yosys mapping on every written
-# corner, the audit of every corner, the bus SDF with its slot check and read-back, and the pending list
+# corner, the audit of every corner, the bus SDF with its slot check and read-back, the path playback and
+# the pending list
 audit: install
 	$(PYTHON) -m imzed characterise --kit sky130hd $(SKY130_CORNERS)
 	$(PYTHON) -m imzed characterise --kit ihp-sg13g2 $(SG13G2_CORNERS)
@@ -37,6 +38,7 @@ audit: install
 		$(PYTHON) -m imzed sdf slots --kit $$kit --libs build/lib || exit 1; \
 	done
 	$(PYTHON) -m imzed sdf readback --kit ihp-sg13g2 --libs build/lib
+	for kit in sky130hd ihp-sg13g2; do $(PYTHON) -m imzed.paths --kit $$kit --libs build/lib || exit 1; done
 	$(PYTHON) -m imzed.pending --check $(LEFT_OUT) signoff/pending
 
 # copy the libraries of the corners that signoff judges (sky130hd ff and ss miss the kit median and

@@ -108,7 +108,14 @@ Faults in the plan
      - The subcircuit file will be assembled at run time in ``build/`` with
        the device wrappers of the corner's model section. Release 2 will
        prove this on one path first.
-     - Not built yet (Release 2, SDF). Held by ``imzed:sdf:path-playback``.
+     - Built. ``imzed.paths`` gives ``write_path_spice`` stubs of each cell's
+       port list, because its scanner reads the line after each X card as
+       a subcircuit name, and puts the characterised netlists and the
+       corner's model lines in the deck. OpenSTA 3.1.0 stops with a
+       segmentation fault on three-state arcs, so enable paths are played on
+       the data path's deck (``imzed:sdf:enable-path-decks``).
+       ``python3 -m imzed.paths`` plays 14 sky130hd and 48 SG13G2 paths in
+       CI; ``tests/test_paths.py`` keeps the crash as a case.
    * - F6
      - The path decks contain only the input pins beside the path. The 14 fF
        of the disabled drivers on the bus was missing (about 190 ps on a
@@ -118,8 +125,12 @@ Faults in the plan
      - Each path deck will be completed with the other bus drivers, disabled,
        and a switch that holds the bus at the other rail until 100 ps before
        an enable edge.
-     - Not built yet (Release 2, SDF). Held by ``imzed:sdf:path-playback``,
-       with a bound of 10% per path.
+     - Built. Every deck gets the other drivers, switched off with their
+       data inputs at the level that would drive the rail the bus leaves,
+       the bus's and the output's ``set_load``, and for an enable path the
+       hold switch. Every listed path is within 10% of its stages added up.
+       The fault ``paths_without_other_drivers`` of ``signoff/sky130hd.toml``
+       drops the drivers and fails 8 bus paths by 17% to 50%.
    * - F7
      - Refining the grids tests about 120 midpoints per 7x7 table, so the
        69 arc-corners of Release 1 took about 61 minutes on two cores, more

@@ -1,0 +1,498 @@
+"""Path playback."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from imzed.arcs import ArcError, evaluate
+from imzed.characterise import CharacteriseError, Conventions, fill, template
+from imzed.flow import ROOT, UsageError, left_out_corner
+from imzed.kits import KitError, get_kit
+from imzed.liberty.reader import LibertyError, read_kit_liberty
+from imzed.measure import RunError
+from imzed.run import Deck, Pool
+
+# the specification's bound per timed path
+BOUND_PCT = 10.0
+
+PATH_DECK = ROOT / "sta" / "path_deck.tcl"
+PATH_ARRIVAL = ROOT / "sta" / "path_arrival.tcl"
+PATHS = {"sky130hd": "designs/bus/paths_sky130hd.toml", "ihp-sg13g2": "designs/bus/paths_ihp-sg13g2.toml"}
+SUPPLIES = {"sky130hd": ("VPWR", "VGND"), "ihp-sg13g2": ("VDD", "VSS")}
+
+# an enable edge starts late enough for the hold switch to open 100 ps before it
+ENABLE_START = 0.2e-9
+HOLD_LEAD = 100e-12
+SETTLE = 2.5e-9
+STEP = "1p"
+
+# ngspice's fallbacks to a transient operating point, which the check of the bus level before the edge
+# then judges
+OPERATING_POINT = tuple(re.compile(pattern) for pattern in (
+    r"^Warning: Dynamic gmin stepping failed$", r"^Note: Starting true gmin stepping$",
+    r"^Warning: True gmin stepping failed$", r"^Note: Starting source stepping$",
+    r"^Warning: source stepping failed$", r"^Note: Transient op started$",
+    r"^Note: Transient op finished successfully$"))
+
+# share of the supply within which the bus must sit at the rail it leaves, before the edge
+SETTLED = 0.1
+
+ARRIVAL = re.compile(r"^path (\S+) arrival (\S+)(?: bus (\S+) own_slew (\S+) merged_slew (\S+) stage_sum (\S+))?$")
+SOURCE = re.compile(r"^v1 (\S+) 0 pwl\(\n((?:\+.*\n)+)", re.M)
+INCLUDE = re.compile(r'^\.include "([^"]+)"\n', re.M)
+
+
+class PathError(Exception):
+    pass
+
+
+@dataclass
+class TimedPath:
+    name: str
+    select: str
+    driver: str | None = None
+    bus: str | None = None
+    enable: bool = False
+    ties: dict[str, int] = field(default_factory=dict)
+
+
+@dataclass
+class Driver:
+    instance: str
+    cell: str
+    data: str
+    enable: str
+    on: int
+    inverting: bool
+    output: str
+
+
+@dataclass
+class Played:
+    path: TimedPath
+    arrival: float | None = None
+    stage_sum: float | None = None
+    bus_arrival: float | None = None
+    own_slew: float | None = None
+    merged_slew: float | None = None
+    delay: float | None = None
+    stages: dict = field(default_factory=dict)
+    failure: str | None = None
+
+    @property
+    def error(self) -> float | None:
+        if self.delay is None or self.stage_sum is None:
+            return None
+        return (self.delay - self.stage_sum) / self.stage_sum
+
+    @property
+    def passed(self) -> bool:
+        return self.failure is None and self.error is not None and abs(self.error) <= BOUND_PCT / 100
+
+
+# the path list
+
+def read_paths(path: Path) -> tuple[str, list[TimedPath]]:
+    """The receiver pin on the bus and the timed paths of a kit's bus design."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise PathError(f"cannot read the paths {path}: {error}") from None
+    receiver = data.get("receiver")
+    entries = data.get("path")
+    if not isinstance(receiver, str) or not isinstance(entries, list) or not entries:
+        raise PathError(f"{path}: needs a receiver and at least one [[path]]")
+    paths = []
+    for number, entry in enumerate(entries, 1):
+        unknown = set(entry) - {"name", "select", "driver", "bus", "enable", "ties"}
+        if unknown or not isinstance(entry.get("name"), str) or not isinstance(entry.get("select"), str):
+            raise PathError(f"{path}: path {number} needs a name and a select, and has no other keys than "
+                            f"driver, bus, enable and ties ({sorted(unknown)})")
+        found = TimedPath(entry["name"], entry["select"], entry.get("driver"), entry.get("bus"),
+                          bool(entry.get("enable", False)), dict(entry.get("ties", {})))
+        if (found.driver is None) != (found.bus is None) or found.bus not in (None, "rise", "fall"):
+            raise PathError(f"{path}: path {found.name} needs both a driver and a bus edge of rise or fall")
+        if found.enable and found.driver is None:
+            raise PathError(f"{path}: enable path {found.name} names no driver")
+        if any(level not in (0, 1) for level in found.ties.values()):
+            raise PathError(f"{path}: path {found.name} ties a pin to other than 0 or 1")
+        paths.append(found)
+    names = [item.name for item in paths]
+    if len(set(names)) != len(names):
+        raise PathError(f"{path}: a path name is used twice")
+    for item in paths:
+        if item.enable and base_path(item, paths) is None:
+            raise PathError(f"{path}: enable path {item.name} has no data path of {item.driver} with a {item.bus} "
+                            f"bus to be played on")
+    return receiver, paths
+
+
+def base_path(path: TimedPath, paths: list[TimedPath]) -> TimedPath | None:
+    """The data path whose deck an enable path is played on: same driver, same bus edge."""
+    if not path.enable:
+        return path
+    found = [item for item in paths if not item.enable and (item.driver, item.bus) == (path.driver, path.bus)]
+    return found[0] if found else None
+
+
+def bus_drivers(design, cells: dict) -> dict[str, Driver]:
+    """The three-state drivers of the design, with their data and enable pins read from the Liberty."""
+    drivers = {}
+    for instance in design.instances:
+        cell = cells[instance.cell]
+        outputs = [pin for pin in cell.pins.values() if pin.direction == "output" and pin.three_state]
+        if not outputs:
+            continue
+        output = outputs[0]
+        inputs = [name for name, pin in cell.pins.items() if pin.direction == "input"]
+        enables = [name for name in inputs if re.search(rf"\b{name}\b", output.three_state)]
+        data = [name for name in inputs if name not in enables]
+        if len(enables) != 1 or len(data) != 1:
+            raise PathError(f"{instance.cell}: expected one data and one enable pin, found {data} and {enables}")
+        try:
+            on = next(level for level in (0, 1) if not evaluate(output.three_state, {enables[0]: level}))
+            inverting = bool(evaluate(output.function, {data[0]: 0}))
+        except (ArcError, StopIteration) as error:
+            raise PathError(f"{instance.cell}: cannot read its enable level or sense: {error}") from None
+        drivers[instance.name] = Driver(instance.name, instance.cell, data[0], enables[0], on, inverting, output.name)
+    return drivers
+
+
+# OpenSTA
+
+def sta(script: Path, env: dict, log: Path) -> subprocess.CompletedProcess:
+    try:
+        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
+                              text=True, env={**os.environ, **env}, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise PathError("sta is not installed") from None
+    log.write_text(done.stdout + done.stderr)
+    return done
+
+
+def problems(text: str) -> list[str]:
+    return [line.strip() for line in text.splitlines() if line.lower().startswith(("warning", "error"))]
+
+
+def arrivals(design_env: dict, paths: list[TimedPath], receiver: str, drivers: dict, folder: Path) -> dict:
+    """OpenSTA's arrival of each path, and for a bus path the stage sum at the driver's own slew, in ns."""
+    listing = []
+    for path in paths:
+        if path.driver:
+            pin = drivers[path.driver].enable if path.enable else drivers[path.driver].data
+            listing += [path.name, "{" + path.select + "}", f"{path.driver}/{pin}", path.bus]
+        else:
+            listing += [path.name, "{" + path.select + "}", "-", "-"]
+    done = sta(PATH_ARRIVAL, {**design_env, "PATH_LIST": " ".join(listing), "PATH_RECEIVER": receiver},
+               folder / "arrival.log")
+    found = problems(done.stdout + done.stderr)
+    if done.returncode != 0 or found:
+        raise PathError(f"sta's arrivals failed (exit {done.returncode}): {'; '.join(found) or done.stderr[-300:]}")
+    values, ended = {}, False
+    for line in done.stdout.splitlines():
+        if line == "end of paths":
+            ended = True
+            continue
+        match = ARRIVAL.match(line)
+        if match:
+            numbers = [None if text is None else float(text) for text in match.groups()[1:]]
+            values[match[1]] = numbers
+    if not ended or set(values) != {path.name for path in paths}:
+        raise PathError(f"sta's arrivals name {sorted(values)}, expected every listed path")
+    return values
+
+
+def raw_deck(design_env: dict, path: TimedPath, folder: Path, stubs: Path, models: Path, supplies) -> str:
+    prefix = folder / "raw" / path.name
+    prefix.parent.mkdir(parents=True, exist_ok=True)
+    deck = Path(f"{prefix}_1.sp")
+    deck.unlink(missing_ok=True)
+    done = sta(PATH_DECK, {**design_env, "PATH_SELECT": path.select, "PATH_DECK": str(prefix),
+                           "PATH_STUBS": str(stubs), "PATH_MODELS": str(models), "PATH_POWER": supplies[0],
+                           "PATH_GROUND": supplies[1]}, folder / "raw" / f"{path.name}.log")
+    found = problems(done.stdout + done.stderr)
+    if done.returncode != 0 or found or not deck.is_file() or deck.stat().st_size == 0:
+        raise PathError(f"write_path_spice failed on {path.name} (exit {done.returncode}): {'; '.join(found)}")
+    return deck.read_text()
+
+
+# the completed deck
+
+def retie(text: str, node: str, value: str) -> str:
+    """Set a source that write_path_spice placed on a side pin, v<n> <node> 0 <level>."""
+    pattern = re.compile(rf"^(v\d+) {re.escape(node)} 0 \S+$", re.M)
+    if len(pattern.findall(text)) != 1:
+        raise PathError(f"the deck has {len(pattern.findall(text))} sources on {node}, expected one")
+    return pattern.sub(lambda match: f"{match[1]} {node} 0 {value}", text)
+
+
+def input_ramp(text: str) -> tuple[str, str, float, float]:
+    """Node, edge, 50% time and full ramp of the deck's input source."""
+    match = SOURCE.search(text)
+    if not match:
+        raise PathError("the deck has no input source v1")
+    points = [tuple(float(value) for value in line[1:].split()) for line in match[2].splitlines()
+              if line[1:].strip() not in ("", ")")]
+    if len(points) < 2:
+        raise PathError("the input source has fewer than two points")
+    (t0, v0), (t1, v1) = points[:2]
+    return match[1], ("rise" if v1 > v0 else "fall"), (t0 + t1) / 2, t1 - t0
+
+
+def subckt_ports(netlist: Path) -> tuple[str, list[str]]:
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            return words[1], words[2:]
+    raise PathError(f"{netlist} has no subcircuit")
+
+
+def complete(text: str, kit, corner: str, path: TimedPath, drivers: dict, netlists: dict, constraints,
+             output: str) -> str:
+    """The deck of write_path_spice made whole: models and netlists inline, loads, drivers and measures."""
+    sections = template("path_playback")
+    conditions = kit.corner(corner)
+    vdd = conditions.vdd
+
+    # put the models and the real netlists in place of the includes
+    includes = INCLUDE.findall(text)
+    if len(includes) != 2:
+        raise PathError(f"{path.name}: the deck has {len(includes)} includes, expected the models and the cells")
+    body = "\n".join(kit.model_lines(corner)) + "\n" + fill(sections["head"], temp=f"{conditions.temp:g}") + "\n"
+    body += "".join(Path(netlist).read_text() + "\n" for netlist in netlists.values())
+    text = INCLUDE.sub("", text, count=2).replace("\n.tran", "\n" + body + ".tran", 1)
+    text = re.sub(r"^\.(tran|print tran) .*\n", "", text, flags=re.M)
+
+    # tie the side inputs that the path's arcs are measured at
+    for pin, level in sorted(path.ties.items()):
+        text = retie(text, pin, f"{vdd * level:g}")
+    node, edge, middle, full = input_ramp(text)
+    start = middle - full / 2
+    extra = [fill(sections["supply"], vdd=f"{vdd:g}")]
+
+    # drive the path's own driver, its enable or its data
+    if path.driver:
+        driver = drivers[path.driver]
+        enable_node = f"{driver.instance}/{driver.enable}"
+        bus = f"{driver.instance}/{driver.output}"
+        if path.enable:
+            data_level = int(path.bus == "rise") ^ int(driver.inverting)
+            text = SOURCE.sub(lambda match: f"v1 {match[1]} 0 {vdd * data_level:g}\n", text, count=1)
+            start = ENABLE_START
+            text = retie(text, enable_node, f"pwl(0 {vdd * (1 - driver.on):g} {start:.6g} {vdd * (1 - driver.on):g} "
+                                            f"{start + full:.6g} {vdd * driver.on:g})")
+            middle = start + full / 2
+            edge = "rise" if driver.on else "fall"
+            extra.append(fill(sections["hold"], open=f"{start - HOLD_LEAD:.6g}",
+                              opened=f"{start - HOLD_LEAD + 1e-12:.6g}", bus=bus,
+                              rail="0" if path.bus == "rise" else "play_vdd"))
+        else:
+            text = retie(text, enable_node, f"{vdd * driver.on:g}")
+
+        # switch the other drivers off, each data input at the level that would drive the rail the bus
+        # leaves, the state of the largest driver-off charge, which the Liberty pin capacitance takes
+        leaves = 0 if path.bus == "rise" else 1
+        for other in drivers.values():
+            if other.instance == path.driver:
+                continue
+            cell, ports = subckt_ports(netlists[other.cell])
+            pins = {other.data: leaves ^ int(other.inverting), other.enable: 1 - other.on}
+            nodes = []
+            for port in ports:
+                if port == other.output:
+                    nodes.append(bus)
+                elif port in pins:
+                    nodes.append("play_vdd" if pins[port] else "0")
+                elif kit.power.get(port) in ("vdd", "gnd"):
+                    nodes.append("play_vdd" if kit.power[port] == "vdd" else "0")
+                else:
+                    raise PathError(f"{other.instance}: port {port} of {cell} is neither a pin nor a supply")
+            extra.append(fill(sections["driver_off"], name=f"play_{other.instance}", nodes=" ".join(nodes), cell=cell))
+        extra.append(fill(sections["load"], name="play_bus", node=bus,
+                          value=f"{constraints.net_loads.get('bus', 0.0) * 1e-12:g}"))
+
+    # add the output port's load, which write_path_spice leaves out like the net's
+    extra.append(fill(sections["load"], name="play_output", node=output,
+                      value=f"{constraints.port_loads.get(output, 0.0) * 1e-12:g}"))
+
+    # measure from the input's 50% crossing to the output's
+    threshold = f"{vdd / 2:g}"
+    trigger = f"trig at={middle:.6g}" if path.enable else f"trig v({node}) val={threshold} {edge}=1"
+    output_edge = {"^": "rise", "v": "fall"}[re.search(r"^\* Path from \S+ [v^] to \S+ ([v^])", text, re.M)[1]]
+    measures = ""
+    if path.driver:
+        measures = fill(sections["bus_measures"], trigger=trigger, bus=bus, threshold=threshold, bus_edge=path.bus,
+                        output=output, output_edge=output_edge, start=f"{max(start, 1e-12):.6g}")
+    extra.append(fill(sections["control"], step=STEP, stop=f"{middle + SETTLE:.6g}", trigger=trigger, output=output,
+                      threshold=threshold, output_edge=output_edge, bus_measures=measures))
+    if path.enable:
+        marks = {"rise": "^", "fall": "v"}
+        text = re.sub(r"^\* Path from .*$", f"* Enable path from {driver.instance}/{driver.enable} {marks[edge]} to "
+                      f"{output} {marks[output_edge]}, played on the data path deck of the same driver",
+                      text, count=1, flags=re.M)
+    ends = list(re.finditer(r"^\.end\s*$", text, re.M))
+    if len(ends) != 1:
+        raise PathError(f"{path.name}: the deck has {len(ends)} .end lines, expected one")
+    return text[:ends[0].start()] + "\n".join(extra) + "\n" + text[ends[0].start():]
+
+
+# the run
+
+def design_env(kit, libs: Path, netlist: Path, sdc: Path) -> dict:
+    return {"PATH_LIBS": str(Path(libs).resolve()), "PATH_NETLIST": str(Path(netlist).resolve()), "PATH_TOP": "bus",
+            "PATH_SDC": str(Path(sdc).resolve())}
+
+
+def play(kit, corner: str, libs: Path, out: Path, jobs: int | None = None, progress=print) -> list[Played]:
+    """Every listed path of a kit's bus design at one corner, played in ngspice and timed by OpenSTA."""
+    from imzed.netlist import prepare
+    from imzed.sdf.command import design_of
+
+    design, constraints, netlist, sdc = design_of(kit)
+    receiver, paths = read_paths(ROOT / PATHS[kit.name])
+    folder = Path(out) / "paths" / f"{kit.name}.{corner}"
+    folder.mkdir(parents=True, exist_ok=True)
+    corner_libs = Path(libs) / kit.name / corner
+    cells = {}
+    for name in sorted({instance.cell for instance in design.instances}):
+        path = corner_libs / f"{name}.lib"
+        if not path.is_file():
+            raise PathError(f"no written library {path}")
+        cells[name] = read_kit_liberty(path, [name]).cells[name]
+    drivers = bus_drivers(design, cells)
+    for path in paths:
+        if path.driver and path.driver not in drivers:
+            raise PathError(f"path {path.name} names {path.driver}, not a three-state driver of the design")
+
+    # write the stubs, the model file and the netlists
+    netlists = {name: prepare(kit, name, out_dir=Path(out) / "extracted") for name in cells}
+    stubs, models = folder / "stubs.subckt", folder / "models.sp"
+    stubs.write_text("".join(f".subckt {cell} {' '.join(ports)}\n.ends\n"
+                             for cell, ports in (subckt_ports(netlist) for netlist in netlists.values())))
+    models.write_text("\n".join(kit.model_lines(corner)) + "\n")
+    env = design_env(kit, corner_libs, netlist, sdc)
+
+    # time every path in OpenSTA
+    progress(f"{kit.name} {corner}: timing {len(paths)} paths in OpenSTA on {corner_libs}")
+    timed = arrivals(env, paths, receiver, drivers, folder)
+    played = []
+    for path in paths:
+        arrival, bus_arrival, own, merged, stage_sum = timed[path.name]
+        played.append(Played(path, arrival, stage_sum if path.driver else arrival, bus_arrival, own, merged))
+
+    # write the decks, one OpenSTA per path, and complete them
+    raws, decks = {}, []
+    for item in played:
+        base = base_path(item.path, paths)
+        try:
+            if base.name not in raws:
+                raws[base.name] = raw_deck(env, base, folder, stubs, models, SUPPLIES[kit.name])
+            text = complete(raws[base.name], kit, corner, item.path, drivers, netlists, constraints, "y")
+        except (PathError, CharacteriseError) as error:
+            item.failure = str(error)
+            continue
+        (folder / f"{item.path.name}.sp").write_text(text)
+        decks.append((item, Deck(f"{kit.name}/{corner}/path/{item.path.name}", text, kit.spiceinit_lines(),
+                                 dict(kit.env), OPERATING_POINT)))
+
+    # play them back
+    progress(f"{kit.name} {corner}: playing {len(decks)} decks in ngspice")
+    pool = Pool(root=folder, jobs=jobs)
+    outputs = pool.run([deck for _, deck in decks])
+    for (item, _), output in zip(decks, outputs):
+        if isinstance(output, RunError):
+            item.failure = f"ngspice: {output}"
+            continue
+        values = output["segments"][-1]["values"]
+        failed = output["segments"][-1]["failed"]
+        if "delay" not in values:
+            item.failure = f"no delay measured ({failed.get('delay', 'no measure line')})"
+            continue
+        item.delay = values["delay"] * 1e9
+        item.stages = {name: values[name] for name in ("stage1", "stage2", "before") if name in values}
+
+        # the bus must start at the rail it leaves
+        if item.path.driver:
+            vdd = kit.corner(corner).vdd
+            rail = vdd if item.path.bus == "fall" else 0.0
+            before = item.stages.get("before")
+            if before is None or abs(before - rail) > SETTLED * vdd:
+                item.failure = f"the bus sits at {before} V before the edge, not within {SETTLED * vdd:g} V of {rail:g} V"
+    return played
+
+
+def number(value: float | None, digits: int = 4) -> str:
+    return "-" if value is None else f"{value:.{digits}f}"
+
+
+def report_lines(kit, corner: str, played: list[Played]) -> list[str]:
+    lines = [f"{kit.name} {corner}: ngspice delay from the input's 50% to y's 50% against the path's stages added "
+             f"up, with the stage after the bus at the path driver's own slew; bound {BOUND_PCT:g}% per path. "
+             f"OpenSTA's arrival takes the bus's worst slew over every driver and is given for information. "
+             f"Times in ns."]
+    for item in played:
+        verdict = "pass" if item.passed else "FAIL"
+        text = (f"{verdict:5} {kit.name} {corner} {item.path.name}: ngspice {number(item.delay)}, stage sum "
+                f"{number(item.stage_sum)}")
+        if item.error is not None:
+            text += f" ({100 * item.error:+.2f}%, {abs(item.error) / (BOUND_PCT / 100):.2f} of the bound)"
+        text += f"; OpenSTA arrival {number(item.arrival)}"
+        if item.arrival is not None and item.stage_sum is not None:
+            text += f" ({item.arrival - item.stage_sum:+.4f} against the stage sum)"
+        if item.path.driver and item.own_slew is not None:
+            text += f"; bus slew own {number(item.own_slew)}, worst {number(item.merged_slew)}"
+        if "before" in item.stages:
+            text += f"; bus at {item.stages['before']:.3f} V before the edge"
+        if item.failure:
+            text += f"; {item.failure}"
+        lines.append(text)
+    failed = [item for item in played if not item.passed]
+    lines.append(f"{kit.name} {corner}: {len(played)} paths, {len(failed)} failed")
+    return lines
+
+
+def written_corners(kit) -> list[str]:
+    return [corner for corner in kit.corners if left_out_corner(kit, corner) is None]
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m imzed.paths",
+                                     description="Play back the bus design's timed paths in ngspice.")
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--corner", action="append", help="default: every corner whose libraries are written")
+    parser.add_argument("--libs", default="lib", help="folder of KIT/CORNER/CELL.lib (default: lib)")
+    parser.add_argument("--out", default="build")
+    parser.add_argument("--jobs", type=int)
+    arguments = parser.parse_args(argv)
+    start = time.perf_counter()
+    lines, status = [], 0
+    try:
+        kit = get_kit(arguments.kit)
+        corners = arguments.corner or written_corners(kit)
+        for corner in corners:
+            kit.corner(corner)
+            played = play(kit, corner, Path(arguments.libs), Path(arguments.out), arguments.jobs)
+            corner_lines = report_lines(kit, corner, played)
+            for line in corner_lines:
+                print(line, flush=True)
+            lines += corner_lines
+            if not played or any(not item.passed for item in played):
+                status = 1
+    except (PathError, KitError, UsageError, LibertyError, CharacteriseError, RunError) as error:
+        print(f"FAIL  {error}")
+        return 1
+    report = Path(arguments.out) / "reports" / f"paths.{kit.name}.txt"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text("\n".join(lines) + "\n")
+    print(f"wrote {report} in {time.perf_counter() - start:.1f} s")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
