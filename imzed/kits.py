@@ -36,6 +36,11 @@ class Kit:
     # an inverter and a buffer, whose kit tables show how far each corner of the kit lies from the
     # device models at that corner, relative to the typical corner
     reference_cells: tuple[str, ...] = ("inv_1", "buf_1")
+    # a library without .mag views is extracted from its GDS, with the pins of its LEF
+    gds: str | None = None
+    lef: str | None = None
+    # the process whose Magic setup extracts the layout
+    tech: str = "sky130A"
 
     def corner(self, name: str) -> Corner:
         if name not in self.corners:
@@ -130,6 +135,26 @@ KITS = {
         env={"PDK": "ihp-sg13g2"},
     ),
 }
+
+
+# the hdll library lies outside libs.ref, with gzipped Liberty and no .mag views
+KITS["sky130hdll"] = Kit(
+    name="sky130hdll",
+    library="sky130_fd_sc_hdll",
+    netlist_kind="extracted",
+    liberty_dir="sky130_fd_sc_hdll/nldm",
+    liberty_pattern="sky130_fd_sc_hdll__{}.lib.gz",
+    spice="sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl",
+    mag_dir=None,
+    power={"VPWR": "vdd", "VPB": "vdd", "VGND": "gnd", "VNB": "gnd"},
+    corners={
+        "ff_100C_1v95": Corner("ff_100C_1v95", "ff", 1.95, 100, "ff_100C_1v95"),
+        "tt_025C_1v80": Corner("tt_025C_1v80", "tt", 1.80, 25, "tt_025C_1v80"),
+        "ss_n40C_1v44": Corner("ss_n40C_1v44", "ss", 1.44, -40, "ss_n40C_1v44"),
+    },
+    gds="sky130_fd_sc_hdll/gds/sky130_fd_sc_hdll.gds",
+    lef="sky130_fd_sc_hdll/lef/sky130_fd_sc_hdll_merged.lef",
+)
 
 
 def get_kit(name: str) -> Kit:

@@ -10,6 +10,7 @@ from pathlib import Path
 from imzed.kits import Kit, KitError, get_kit, pdk_root
 
 SCRIPT = Path(__file__).resolve().parents[1] / "extract" / "extract.tcl"
+GDS_SCRIPT = Path(__file__).resolve().parents[1] / "extract" / "gds_to_mag.tcl"
 MAGIC = "magic"
 
 
@@ -71,14 +72,6 @@ def copy_subckt(kit: Kit, name: str) -> str:
 
 
 def extract(kit: Kit, name: str, ports: list[str], work: Path) -> str:
-    if not kit.mag_dir:
-        raise NetlistError(f"kit {kit.name} has no layout folder to extract from")
-    mag_dir = pdk_root() / kit.mag_dir
-    if not (mag_dir / f"{name}.mag").is_file():
-        raise NetlistError(f"no layout {name}.mag in {mag_dir}")
-    if not SCRIPT.is_file():
-        raise NetlistError(f"extraction script {SCRIPT} is missing")
-
     # Clear the scratch folder of an earlier run
     work.mkdir(parents=True, exist_ok=True)
     raw = work / f"{name}.magic.spice"
@@ -86,29 +79,83 @@ def extract(kit: Kit, name: str, ports: list[str], work: Path) -> str:
     for stale in work.glob("*.ext"):
         stale.unlink()
 
+    # Take the .mag view, or write one from the GDS
+    if kit.gds:
+        mag_dir = work / "mag"
+        run_magic(kit, GDS_SCRIPT, work, {"IMZED_CELL": name, "IMZED_GDS": str(pdk_root() / kit.gds),
+                                          "IMZED_LEF": str(pdk_root() / kit.lef), "IMZED_MAG_DIR": str(mag_dir)},
+                  f"gds_to_mag on {name}")
+    elif kit.mag_dir:
+        mag_dir = pdk_root() / kit.mag_dir
+    else:
+        raise NetlistError(f"kit {kit.name} has no layout to extract from")
+    if not (mag_dir / f"{name}.mag").is_file():
+        raise NetlistError(f"no layout {name}.mag in {mag_dir}")
+
     # Run Magic in the scratch folder, where it writes its .ext files
-    env = dict(os.environ, IMZED_CELL=name, IMZED_MAG_DIR=str(mag_dir), IMZED_OUT=str(raw))
-    command = [MAGIC, "-dnull", "-noconsole", "-rcfile", str(magic_rcfile(kit)), str(SCRIPT)]
+    run_magic(kit, SCRIPT, work, {"IMZED_CELL": name, "IMZED_MAG_DIR": str(mag_dir), "IMZED_OUT": str(raw)}, name)
+    if not raw.is_file():
+        raise NetlistError(f"Magic wrote no netlist for {name} (log in {work / 'magic.log'})")
+    text = reorder_ports(raw.read_text(), name, ports)
+
+    # a layout read from GDS must hold the devices of the kit's netlist
+    if kit.gds:
+        check_devices(text, name, kit_spice(kit))
+    return text
+
+
+def run_magic(kit: Kit, script: Path, work: Path, settings: dict, what: str):
+    if not script.is_file():
+        raise NetlistError(f"Magic script {script} is missing")
+    env = dict(os.environ, **settings)
+    command = [MAGIC, "-dnull", "-noconsole", "-rcfile", str(magic_rcfile(kit)), str(script)]
     try:
         run = subprocess.run(command, cwd=work, env=env, stdin=subprocess.DEVNULL,
                              capture_output=True, text=True)
     except FileNotFoundError:
         raise NetlistError(f"{MAGIC} is not on PATH") from None
     (work / "magic.log").write_text(run.stdout + run.stderr)
-
-    # Check the run
     if run.returncode != 0:
         tail = "\n".join((run.stdout + run.stderr).strip().splitlines()[-5:])
-        raise NetlistError(f"Magic failed on {name} with exit {run.returncode}:\n{tail}")
-    if not raw.is_file():
-        raise NetlistError(f"Magic wrote no netlist for {name} (log in {work / 'magic.log'})")
+        raise NetlistError(f"Magic failed on {what} with exit {run.returncode}:\n{tail}")
 
-    return reorder_ports(raw.read_text(), name, ports)
+
+def device_counts(block: list[str]) -> dict[tuple[str, float, float], int]:
+    """Transistors of a subcircuit by model, W and L in um, counting m= and mult= as devices."""
+    counts = {}
+    for line in join_continuations(block)[1:-1]:
+        words = line.split()
+        if not words or words[0][0].upper() not in "MX":
+            continue
+        parameters = {}
+        for word in words[1:]:
+            key, equals, value = word.partition("=")
+            if equals:
+                parameters[key.lower()] = value
+        positional = [word for word in words[1:] if "=" not in word]
+        if len(positional) < 5 or "w" not in parameters or "l" not in parameters:
+            continue
+        try:
+            width, length = (float(parameters[key].lower().rstrip("u")) for key in ("w", "l"))
+            count = int(float(parameters.get("m", 1))) * int(float(parameters.get("mult", 1)))
+        except ValueError:
+            raise NetlistError(f"cannot read the device {line.strip()!r}") from None
+        model = positional[4].lower().removeprefix("sky130_fd_pr__")
+        key = (model, round(width, 4), round(length, 4))
+        counts[key] = counts.get(key, 0) + count
+    return counts
+
+
+def check_devices(text: str, name: str, reference: Path):
+    extracted = device_counts(find_block(text.splitlines(), name, "the extracted netlist"))
+    expected = device_counts(find_block(Path(reference).read_text().splitlines(), name, str(reference)))
+    if not expected or extracted != expected:
+        raise NetlistError(f"{name}: the extracted devices {sorted(extracted.items())} differ from those of "
+                           f"{reference.name} {sorted(expected.items())}")
 
 
 def magic_rcfile(kit: Kit) -> Path:
-    pdk = Path(kit.mag_dir).parts[0]
-    path = pdk_root() / pdk / "libs.tech" / "magic" / f"{pdk}.magicrc"
+    path = pdk_root() / kit.tech / "libs.tech" / "magic" / f"{kit.tech}.magicrc"
     if not path.is_file():
         raise NetlistError(f"no Magic startup file {path}")
     return path

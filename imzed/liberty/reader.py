@@ -1,6 +1,8 @@
 """Kit Liberty reader."""
 
+import gzip
 import re
+import zlib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -145,9 +147,15 @@ def read_kit(kit: Kit, corner: str, cells: list[str]) -> KitLibrary:
 def read_kit_liberty(path, cells: list[str]) -> KitLibrary:
     path = Path(path)
     try:
-        text = path.read_text()
+        if path.suffix == ".gz":
+            with gzip.open(path, "rt") as stream:
+                text = stream.read()
+        else:
+            text = path.read_text()
     except OSError as error:
-        raise LibertyError(f"{path}: cannot read Liberty file ({error.strerror})") from None
+        raise LibertyError(f"{path}: cannot read Liberty file ({error.strerror or error})") from None
+    except (EOFError, UnicodeDecodeError, zlib.error) as error:
+        raise LibertyError(f"{path}: cannot read Liberty file ({error})") from None
 
     # cut header and requested cells
     # The text is cut before parsing because liberty-parser takes about 7 s on the whole sky130 file.

@@ -13,6 +13,8 @@ The inverter and the buffer of each kit are the audit's reference cells: they sh
 
 The sky130hd ff and ss corners are characterised and audited but left out of the committed libraries, because they miss the kit median (section Accuracy).
 
+The kit table also holds `sky130hdll`, the library of Release 3's twin, whose characterisation is not built yet (`signoff/pending`). It lies outside `libs.ref` under `$PDK_ROOT/sky130_fd_sc_hdll`, with gzipped Liberty for ff_100C_1v95, tt_025C_1v80 and ss_n40C_1v44 and no `.mag` view. Its cells are extracted from the library's GDS with the same capacitance-only extraction as hd: `extract/gds_to_mag.tcl` reads the GDS, annotates the pins from the LEF, because many hdll pin labels lie just outside their pin shapes and Magic would read them as plain text, and saves the cell's `.mag` view for `extract/extract.tcl`. Each extraction must give exactly the transistors of the kit's CDL, by model, W and L with `m=` counted, or it fails. sky130_fd_sc_hdll__ebufn_2 comes out with the CDL's 12 devices and ports.
+
 ## Commands
 
 Set up a virtual environment once, so that the package and its Python dependencies do not go into the system's Python, and set `PDK_ROOT` to the folder that holds `sky130A` and `ihp-sg13g2`:
@@ -442,6 +444,8 @@ Each instance of a deck sees one input edge, the one it measures (section Conven
 The whole Release 1 does not fit the CI budget, so CI runs the sample of `.ci/sample.toml` (section CI). Before the unseen-point check was split, the one deck of einvn_8 took 2536 s at tt and 4225 s at ff on its refined grids, with up to sixteen decks sharing the machine. Refinement is not run in CI. Its first pass took 808 s (ebufn_2 at ff) to 2263 s (ebufn_2 at ss) per cell, and a pass of einvn_8 at ss ran out of memory until every transient's vectors were destroyed once measured.
 
 The six-pass refinement made sg13g2_ebufn_2's enable tables 10 x 12 to 16 x 18 entries, and its characterisation deck grew from about 31 s to 212 s at typ in CI. On commit e70c7e0, whose sample ran the unseen-point check on sg13g2_ebufn_2 at typ alone, `.ci/run` took 2427 s on a fresh clone with an empty HOME under `taskset -c 0,1`, while other runs used the remaining six cores. Its steps took 96 s for `make test`, 947 s for sky130hd tt, 895 s for SG13G2 typ with the check and 215 s and 207 s for fast and slow without it, and under 60 s for the own checks, both `signoff` runs, the mappings, the audits and the SDF check together.
+
+On commit b3a589a, with inv_1, buf_1 and nand2_1 in the release, the project's SDF and its checks, and the path playback, `.ci/run` took 2785 s on a fresh clone with an empty HOME under `taskset -c 0,1`, while other work used the remaining six cores. Its steps took 151 s for `make test`, 1025 s for sky130hd tt, 877 s for SG13G2 typ with the check and 213 s for fast, 10 s and 17 s for the reference cells at sky130hd ff and ss, 84 s for `signoff run signoff/sky130hd.toml` (78 s of it the path fault, which plays the sky130hd paths twice), under 5 s for the SDF writer, its slot checks and the read-back together, and 37 s and 28 s for the path playback of sky130hd and SG13G2.
 
 Refinement decks now run one per table and output edge. A deck of a pass of sg13g2_ebufn_2's enable tables took 278 s to 503 s, and one of einvn_8 at ss 260 s to 1334 s, with up to sixteen decks sharing the eight cores.
 
