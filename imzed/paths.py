@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from imzed.arcs import ArcError, evaluate
-from imzed.characterise import CharacteriseError, Conventions, fill, template
+from imzed.characterise import CharacteriseError, fill, template
 from imzed.flow import ROOT, UsageError, left_out_corner
 from imzed.kits import KitError, get_kit
 from imzed.liberty.reader import LibertyError, read_kit_liberty

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from imzed.sdf.model import Triple, delval_slots
-from imzed.sdf.opensta import ReportEdge, parse_report
+from imzed.sdf.opensta import ReportEdge
 from imzed.sdf.reader import Iopath, parse
 from imzed.sdf.writer import ORDER
 
