@@ -39,7 +39,7 @@ def main(argv=None):
             command.add_argument("--libs", default="lib", help="folder of KIT/CORNER/CELL.lib (default: lib)")
             command.add_argument("--out", default="build", help="folder of everything written (default: build)")
             continue
-        command.add_argument("--kit", required=True, help="sky130hd or ihp-sg13g2")
+        command.add_argument("--kit", required=True, help="sky130hd, ihp-sg13g2 or sky130hdll")
         command.add_argument("--corner", action="append", required=True,
                              help="a corner of the kit, repeated for several (sky130hd: ff, tt, ss; "
                                   "ihp-sg13g2: fast, typ, slow)")

@@ -155,7 +155,13 @@ def settle_time(kit_cell, conventions: Conventions) -> float:
     return max(1e-9, 2 * longest * conventions.time)
 
 
-def plan_cell(kit, corner_name, cell, kit_library, arcs, grids, netlist: Path, pulls=None, unseen=False) -> Plan:
+def plan_cell(kit, corner_name, cell, kit_library, arcs, grids, netlist: Path, pulls=None, unseen=False,
+              external=False) -> Plan:
+    """The deck of a cell's arcs on their grids.
+
+    With external set, each load value is the capacitor placed outside the cell, and a three-state
+    output's own capacitance is not taken off it, so two cells can be run at equal external load.
+    """
     corner = kit.corner(corner_name)
     kit_cell = kit_library.cells[cell]
     conventions = Conventions.from_library(kit_library, corner.vdd)
@@ -200,8 +206,8 @@ def plan_cell(kit, corner_name, cell, kit_library, arcs, grids, netlist: Path, p
             smallest[key] = min(smallest.get(key, float("inf")), min(experiment.loads))
 
     settle = settle_time(kit_cell, conventions)
-    plan.deck = build_deck(kit, corner, cell, kit_cell, conventions, plan, ports, inputs, netlist, settle, smallest,
-                           unseen)
+    plan.deck = build_deck(kit, corner, cell, kit_cell, conventions, plan, ports, inputs, netlist, settle,
+                           {} if external else smallest, unseen, external)
     return plan
 
 
@@ -233,7 +239,7 @@ def stop_time(slew: float, conventions: Conventions, settle: float) -> float:
 
 
 def build_deck(kit, corner, cell, kit_cell, conventions, plan, ports, inputs, netlist, settle, smallest,
-               unseen=False) -> Deck:
+               unseen=False, external=False) -> Deck:
     vdd = conventions.vdd
     header = Template((DECKS / "header.sp").read_text())
     pincap = template("pincap")
@@ -321,7 +327,8 @@ def build_deck(kit, corner, cell, kit_cell, conventions, plan, ports, inputs, ne
             for other, pin_data in kit_cell.pins.items():
                 if pin_data.direction == "output" and other not in nodes:
                     nodes[other] = f"{name}_{other.lower()}"
-            pincap_term = cap_param(arc.output, experiment.edge) if arc.output in plan.three_state_pins else "0"
+            own = arc.output in plan.three_state_pins and not external
+            pincap_term = cap_param(arc.output, experiment.edge) if own else "0"
             # an enable arc holds the output at the rail it leaves, a disable arc pulls it to the one it goes to
             hold = "0" if output_rises else "vpwr"
             pull = "vpwr" if output_rises else "0"

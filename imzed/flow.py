@@ -1,5 +1,6 @@
 """Characterisation flow."""
 
+import gzip
 import json
 import math
 import re
@@ -14,7 +15,8 @@ from imzed.liberty.reader import read_kit
 from imzed.netlist import prepare
 from imzed.run import Pool
 
-CONFIGURATIONS = {"sky130hd": "signoff/sky130hd.toml", "ihp-sg13g2": "signoff/sg13g2.toml"}
+CONFIGURATIONS = {"sky130hd": "signoff/sky130hd.toml", "ihp-sg13g2": "signoff/sg13g2.toml",
+                  "sky130hdll": "signoff/sky130hdll.toml"}
 
 # the repository that holds this package, whatever the working folder
 ROOT = Path(__file__).resolve().parent.parent
@@ -216,7 +218,12 @@ def command_setup(arguments, need_grids=True):
 
 
 def kit_cell_names(kit, corner: str) -> set[str]:
-    text = kit.liberty_path(corner).read_text(errors="replace")
+    path = kit.liberty_path(corner)
+    if path.suffix == ".gz":
+        with gzip.open(path, "rt", errors="replace") as stream:
+            text = stream.read()
+    else:
+        text = path.read_text(errors="replace")
     return set(re.findall(r"^\s*cell\s*\(\s*\"?([\w]+)\"?\s*\)", text, re.MULTILINE))
 
 

@@ -41,6 +41,8 @@ class Kit:
     lef: str | None = None
     # the process whose Magic setup extracts the layout
     tech: str = "sky130A"
+    # the corners whose libraries give the min, typ and max parts of an SDF triple, where the kit has more
+    triple_corners: tuple[str, ...] | None = None
 
     def corner(self, name: str) -> Corner:
         if name not in self.corners:
@@ -54,6 +56,9 @@ class Kit:
         if len(found) != 1:
             raise KitError(f"kit {self.name} has {len(found)} corners of typical process, expected one")
         return found[0]
+
+    def sdf_corners(self) -> list[str]:
+        return list(self.triple_corners or self.corners)
 
     def reference_names(self) -> list[str]:
         return [self.full_name(cell) for cell in self.reference_cells]
@@ -116,7 +121,11 @@ KITS = {
             "ff": Corner("ff", "ff", 1.95, -40, "ff_n40C_1v95"),
             "tt": Corner("tt", "tt", 1.80, 25, "tt_025C_1v80"),
             "ss": Corner("ss", "ss", 1.60, 100, "ss_100C_1v60"),
+            # the hdll kit's own conditions, for the twin comparison of ebufn_2
+            "ff_100C_1v95": Corner("ff_100C_1v95", "ff", 1.95, 100, "ff_100C_1v95"),
+            "ss_n40C_1v44": Corner("ss_n40C_1v44", "ss", 1.44, -40, "ss_n40C_1v44"),
         },
+        triple_corners=("ff", "tt", "ss"),
     ),
     "ihp-sg13g2": Kit(
         name="ihp-sg13g2",

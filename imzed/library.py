@@ -27,6 +27,16 @@ in a DC operating point, so the tables include the resistor and load's own decay
 Disable arcs carry delay tables only; their zero transitions are placeholders."""
 
 
+def convention_text(kit_library) -> str:
+    derate = float(kit_library.attributes.get("slew_derate_from_library", 1))
+    if derate == 1:
+        return CONVENTION
+    edge = (f"Input edge: a straight ramp whose 20-80% time is {derate:g} times the table's\n"
+            f"input transition (slew_derate_from_library), and each written transition is the\n"
+            f"output's 20-80% time divided by {derate:g}.")
+    return CONVENTION.replace("Input edge: a straight ramp whose 20-80% time is the table's input transition.", edge)
+
+
 def cell_model(kit_cell, result: dict) -> CellModel:
     pins = []
     for name, pin in kit_cell.pins.items():
@@ -53,7 +63,7 @@ def write_cell(out: Path, kit, corner: str, cell: str, kit_library, result: dict
         f"at {corner} ({kit.corner(corner).process}, {kit.corner(corner).vdd} V, {kit.corner(corner).temp} C).",
         "No value is taken from the kit's tables; its header, thresholds and index grids are reused.",
         *([note] if note else []),
-        CONVENTION,
+        convention_text(kit_library),
         *[f"Pull resistor of {output}: {detail}." for output, (_, detail) in sorted(result.get("pulls", {}).items())],
     ])
     return write_library(path, kit_library, cell_model(kit_library.cells[cell], result), comment)

@@ -12,6 +12,7 @@ from liberty.types import EscapedString, Group, WithUnit
 from imzed.kits import Kit
 
 TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+SPLIT_BY_EDGE = ("three_state_enable", "three_state_disable")
 
 THRESHOLDS = (
     "input_threshold_pct_rise",
@@ -125,7 +126,7 @@ class KitLibrary:
         if output not in pins:
             raise LibertyError(f"{where} has no pin {output}")
         for timing in pins[output].timings:
-            if timing.related_pin != related_pin or timing.timing_type != timing_type:
+            if timing.related_pin != related_pin or not same_arc_kind(timing.timing_type, timing_type, table):
                 continue
             if not timing.tables:
                 raise LibertyError(f"{where} pin {output}: {timing_type} arc from {related_pin} has no tables")
@@ -138,6 +139,20 @@ class KitLibrary:
                                    f"is not a two-dimensional table")
             return list(found.index_1), list(found.index_2)
         raise LibertyError(f"{where} pin {output} has no {timing_type} arc from {related_pin}")
+
+
+def same_arc_kind(kit_type: str, timing_type: str, table: str | None = None) -> bool:
+    """True where a kit arc serves the tables of an arc of timing_type.
+
+    Some kits split three-state arcs by output edge (three_state_enable_rise and _fall), and a
+    table of one edge then comes from the arc of that edge alone.
+    """
+    if kit_type == timing_type:
+        return True
+    if timing_type not in SPLIT_BY_EDGE:
+        return False
+    edges = ("rise", "fall") if table is None else ("rise",) if "rise" in table else ("fall",)
+    return kit_type in {f"{timing_type}_{edge}" for edge in edges}
 
 
 def read_kit(kit: Kit, corner: str, cells: list[str]) -> KitLibrary:

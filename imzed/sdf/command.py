@@ -215,7 +215,7 @@ def write_command(arguments) -> int:
     kit = get_kit(arguments.kit)
     try:
         design, constraints, netlist, _ = design_of(kit)
-        left_out = {corner: left_out_corner(kit, corner) for corner in kit.corners}
+        left_out = {corner: left_out_corner(kit, corner) for corner in kit.sdf_corners()}
         written = write(kit, design, constraints, Path(arguments.libs), left_out,
                         lambda corner: pending_key(kit, corner), f"imzed sdf write --kit {kit.name}")
     except (CommandError, DesignError, WriterError) as error:
@@ -292,8 +292,8 @@ def part_corners(kit, libs: Path, cells: set[str]) -> tuple[dict, dict]:
     from imzed.sdf.writer import PARTS
 
     folders, reasons = {}, {}
-    for corner, conditions in kit.corners.items():
-        part = PARTS.get(conditions.process)
+    for corner in kit.sdf_corners():
+        part = PARTS.get(kit.corner(corner).process)
         if part is None:
             continue
         reason = left_out_corner(kit, corner)

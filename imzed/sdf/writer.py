@@ -389,7 +389,7 @@ TOP = "bus"
 def write(kit, design: Design, constraints, libs: Path, left_out: dict, pending_key, program: str) -> Written:
     """The SDF of a design on the written libraries of every corner of the kit."""
     cells = sorted({instance.cell for instance in design.instances})
-    corners = [corner_libraries(kit, name, libs, cells, left_out.get(name)) for name in kit.corners]
+    corners = [corner_libraries(kit, name, libs, cells, left_out.get(name)) for name in kit.sdf_corners()]
     usable = [corner for corner in corners if corner.cells and not corner.missing and not corner.left_out]
     if not usable:
         raise WriterError(f"no corner of {kit.name} has a written library of every cell of {design.name} in {libs}")
