@@ -39,8 +39,9 @@ def test_sample_covers_the_plan_and_matches_rebuilt_entries():
         assert all(kit.full_name("ebufn_2") in mine[corner].cells for corner in written)
         assert all(mine[corner].written == (corner in written) for corner in mine)
 
-        # a left-out corner builds the reference cells alone, for the audit's corner judgement
-        for corner in set(mine) - written:
+        # a left-out corner other than the typical one builds the reference cells alone, for the
+        # audit's corner judgement
+        for corner in set(mine) - written - {typical}:
             assert set(mine[corner].cells) == set(kit.reference_names())
             assert mine[corner].run_unseen == ()
 
