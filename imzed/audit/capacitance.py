@@ -14,7 +14,7 @@ from imzed.characterise import DECKS, TIME_STEP, Conventions, all_states, fill, 
 from imzed.kits import get_kit
 from imzed.liberty.reader import read_kit, read_kit_liberty
 from imzed.measure import Segment, echo_values
-from imzed.netlist import NetlistError, copy_subckt, prepare, read_subckt
+from imzed.netlist import NetlistError, copy_subckt, join_continuations, prepare, read_subckt
 from imzed.run import Deck, Pool
 
 NETLISTS = ("extracted", "plain", "plain_no_junctions")
@@ -44,6 +44,11 @@ JUNCTIONS = {
     "sg13_lv_nmos": ("n", {"swjuncap": 0}),
     "sg13_lv_pmos": ("n", {"swjuncap": 0}),
 }
+
+
+# the device wrappers that a sky130 CDL's transistor models stand for
+CDL_PREFIX = "sky130_fd_pr__"
+CDL_KEPT = ("w", "l")
 
 
 class CapacitanceError(Exception):
@@ -334,6 +339,43 @@ def written_values(libs: Path | None, kit, corner: str, cell: str, pin: str) -> 
     return {"rise": written.rise_capacitance, "fall": written.fall_capacitance}
 
 
+def spice_from_cdl(text: str, cell: str) -> str:
+    """A kit CDL subcircuit as a netlist ngspice runs: each M device becomes one wrapper instance per
+    multiple, with its W and L alone.
+
+    The sky130 CDL gives layout-style parameters (sa, sb, sd, area, perim, topography) that the
+    wrappers do not take, and no source and drain geometry, as the kit's SPICE netlists do not."""
+    lines = []
+    for line in join_continuations(text.splitlines()):
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt":
+            lines += ["* its devices rewritten from CDL as wrapper instances, one per multiple", line]
+            continue
+        if not words or words[0][:1].upper() != "M":
+            lines.append(line)
+            continue
+        positional = [word for word in words[1:] if "=" not in word]
+        parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        if len(positional) != 5 or any(key not in parameters for key in CDL_KEPT):
+            raise NetlistError(f"{cell}: cannot read the CDL device {line.strip()!r}")
+        try:
+            count = int(float(parameters.get("m", "1"))) * int(float(parameters.get("mult", "1")))
+        except ValueError:
+            raise NetlistError(f"{cell}: cannot read the multiple of {line.strip()!r}") from None
+        nodes, model = positional[:4], CDL_PREFIX + positional[4].lower().removeprefix(CDL_PREFIX)
+        sizes = " ".join(f"{key}={parameters[key]}" for key in CDL_KEPT)
+        lines += [f"X{words[0][1:]}_{number} {' '.join(nodes)} {model} {sizes}" for number in range(count)]
+    return "\n".join(lines) + "\n"
+
+
+def plain_note(kit) -> str | None:
+    """Where the plain figures of a kit that ships CDL alone come from, else None."""
+    if not kit.spice.endswith(".cdl"):
+        return None
+    return ("The kit ships no SPICE netlist, so the plain driver-off figures are taken on its CDL, each "
+            "transistor rewritten as a device wrapper of the same W and L, one per multiple.")
+
+
 def cell_netlists(kit, cell: str, out: Path) -> tuple[dict, dict]:
     """Extracted and plain netlist of a cell, or the reason it cannot be had."""
     paths, reasons = {}, {}
@@ -346,6 +388,8 @@ def cell_netlists(kit, cell: str, out: Path) -> tuple[dict, dict]:
         reasons["extracted"] = f"kit {kit.name} has no layout views to extract, only its SPICE netlist"
     try:
         text = copy_subckt(kit, cell)
+        if kit.spice.endswith(".cdl"):
+            text = spice_from_cdl(text, cell)
         path = out / "plain" / f"{cell}.spice"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)

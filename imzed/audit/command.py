@@ -5,15 +5,16 @@ import os
 import subprocess
 from pathlib import Path
 
-from imzed.audit.capacitance import pin_capacitances
-from imzed.audit.corners import judge_corner, note_lines, ratio_lines, unlike_rule
-from imzed.audit.findings import (ACTIONS, CornerMedian, FindingsError, action_counts,
-                                  corner_findings, corner_lines, own_median, read_inputs, read_reference,
-                                  reference_check, write_csv, write_entries, write_markdown, write_summary)
+from imzed.audit.capacitance import pin_capacitances, plain_note
+from imzed.audit.corners import CornerJudgement, judge_corner, note_lines, ratio_lines, release_note, unlike_rule
+from imzed.audit.findings import (ACTIONS, CornerMedian, FindingsError, action_counts, convention_notes,
+                                  corner_findings, corner_lines, count_text, own_median, read_inputs,
+                                  read_reference, reference_check, write_csv, write_entries, write_markdown,
+                                  write_summary)
 from imzed.audit.histogram import CLASSES as HISTOGRAM_CLASSES
 from imzed.audit.histogram import HistogramError, class_errors, text_histogram, write_png
 from imzed.characterise import Conventions
-from imzed.flow import CONFIGURATIONS, left_out_corner, release_cells, say
+from imzed.flow import CONFIGURATIONS, configured_cells, left_out_corner, release_cells, say
 from imzed.kits import get_kit
 from imzed.liberty.reader import LibertyError
 from imzed.run import Pool
@@ -31,7 +32,7 @@ def audit_command(arguments) -> int:
     scratch = Path(arguments.scratch) if arguments.scratch else out
     cells = release_cells(kit, arguments.corner[0], arguments.cell, arguments.outside_release)
     reports = out / "reports"
-    failures, rows, medians, histograms, pool = [], [], [], [], None
+    failures, rows, medians, histograms, pool, kit_libraries = [], [], [], [], None, {}
 
     # weigh each corner's reference cells against the typical corner first, whatever the cells asked
     left_out = {corner: left_out_corner(kit, corner) for corner in {*arguments.corner, kit.typical}}
@@ -43,6 +44,7 @@ def audit_command(arguments) -> int:
     for judgement in judgements.values():
         say(judgement.text())
     ratio_table = ratio_lines(list(judgements.values()), kit)
+    unjudged = {corner for corner, judgement in judgements.items() if not judgement.counted}
 
     for corner in arguments.corner:
         reason = left_out[corner]
@@ -53,6 +55,10 @@ def audit_command(arguments) -> int:
         except (FindingsError, LibertyError) as error:
             say(f"FAILED: {error}")
             return 1
+        kit_libraries[corner] = inputs.kit_library
+        notes = convention_notes({corner: inputs.kit_library}) + [note for note in [plain_note(kit)] if note]
+        for note in notes:
+            say(f"{kit.name} {corner}: {note}")
 
         # measure the three-state pin capacitance
         pool = pool or Pool(root=scratch, jobs=arguments.jobs)
@@ -68,7 +74,8 @@ def audit_command(arguments) -> int:
         for row in corner_rows:
             unlike_rule(row, judgements[corner], kit)
         say(f"{kit.name} {corner}: {len(corner_rows)} rows, "
-            + ", ".join(f"{action} {count}" for action, count in action_counts(corner_rows).items()))
+            + ", ".join(f"{action} {count_text(count, action, corner, unjudged)}"
+                        for action, count in action_counts(corner_rows).items()))
         for item, reason_text in inputs.left_out.checks:
             say(f"{kit.name} {corner}: failed check listed as left out: {item}: {reason_text}")
 
@@ -95,7 +102,8 @@ def audit_command(arguments) -> int:
         write_entries(corner_rows, reports / f"{stem}.entries.csv")
         section = corner_lines([median], ratio_table_of(ratio_table, corner), note_lines([judgements[corner]]))
         write_markdown(corner_rows, reports / f"{stem}.md", kit.name, corner,
-                       [failure for failure in failures if failure.startswith(f"{corner}:")], section)
+                       [failure for failure in failures if failure.startswith(f"{corner}:")], section, notes,
+                       unjudged)
         say(f"wrote {stem}.csv, {stem}.md and {stem}.entries.csv in {reports}")
         try:
             texts, png = corner_histogram(kit, corner, corner_rows, reason, reports)
@@ -115,11 +123,13 @@ def audit_command(arguments) -> int:
     summary = Path(arguments.summary) / f"findings.{kit.name}.md"
     section = corner_lines(medians, ratio_table, note_lines([judgements[corner] for corner in arguments.corner]))
     write_summary(rows, summary, kit.name, command_text(kit, arguments.corner, libs), commit, failures,
-                  list(arguments.corner), section, histograms)
+                  list(arguments.corner), section, histograms,
+                  convention_notes(kit_libraries) + [note for note in [plain_note(kit)] if note], unjudged)
     say(f"wrote {summary}")
     for corner in arguments.corner:
         counts = action_counts([row for row in rows if row.corner == corner])
-        say(f"{kit.name} {corner}: " + ", ".join(f"{action} {counts[action]}" for action in ACTIONS))
+        say(f"{kit.name} {corner}: " + ", ".join(f"{action} {count_text(counts[action], action, corner, unjudged)}"
+                                                 for action in ACTIONS))
     if failures:
         say(f"audit FAILED: {len(failures)} checks could not run or disagree")
         return 1
@@ -128,6 +138,10 @@ def audit_command(arguments) -> int:
 
 def corner_judgements(kit, corners, libs: Path, out: Path, left_out: dict) -> dict:
     """The reference cells' judgement of each corner, from their own rows at it and at the typical corner."""
+    note = release_note(kit, configured_cells(kit))
+    if note:
+        return {corner: CornerJudgement(kit.name, corner, kit.typical, kit.reference_names(), note=note)
+                for corner in corners}
     found = {}
     typical_rows, typical_missing = reference_rows(kit, kit.typical, libs, out, left_out[kit.typical])
     for corner in corners:

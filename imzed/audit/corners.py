@@ -9,6 +9,8 @@ from imzed.liberty.reader import TABLE_NAMES
 
 UNLIKE_PCT = 10.0
 
+TYPICAL_NOTE = "the typical corner is the reference, so the action is never raised there"
+
 
 @dataclass
 class TableRatio:
@@ -35,6 +37,11 @@ class CornerJudgement:
     ratios: dict[str, TableRatio] = field(default_factory=dict)
     # why the corner is not judged, or None when it is
     note: str | None = None
+
+    @property
+    def counted(self) -> bool:
+        """True where a count of the action stands for a verdict: a judged corner, or the typical one."""
+        return self.note is None or self.note == TYPICAL_NOTE
 
     def text(self) -> str:
         if self.note:
@@ -74,7 +81,7 @@ def judge_corner(kit, corner: str, corner_rows: list[Row] | None, typical_rows: 
     cells = kit.reference_names()
     judgement = CornerJudgement(kit.name, corner, kit.typical, cells)
     if corner == kit.typical:
-        judgement.note = "the typical corner is the reference, so the action is never raised there"
+        judgement.note = TYPICAL_NOTE
         return judgement
     if missing or corner_rows is None or typical_rows is None:
         judgement.note = missing or "no reference rows were given"
@@ -150,6 +157,19 @@ def ratio_lines(judgements: list[CornerJudgement], kit) -> list[str]:
 
 
 def note_lines(judgements: list[CornerJudgement]) -> list[str]:
-    """One line per corner that is not judged, with the reason."""
-    return [f"- {judgement.corner}: {UNLIKE_CORNER} is not judged here: {judgement.note}." for judgement in judgements
-            if judgement.note]
+    """One line per reason that leaves corners unjudged, with the corners it holds for."""
+    corners = {}
+    for judgement in judgements:
+        if judgement.note:
+            corners.setdefault(judgement.note, []).append(judgement.corner)
+    return [f"- {', '.join(names)}: {UNLIKE_CORNER} is not judged here: {note}." for note, names in corners.items()]
+
+
+def release_note(kit, release: list[str]) -> str | None:
+    """Why no corner of the kit can be judged, where its release lacks a reference cell, else None."""
+    absent = [short(cell, kit) for cell in kit.reference_names() if cell not in release]
+    if not absent:
+        return None
+    return (f"the release of {kit.name} ({', '.join(short(cell, kit) for cell in release)}) has no "
+            f"{' or '.join(absent)}, the reference cells whose kit tables show how far each corner lies from the "
+            f"device models")

@@ -13,7 +13,8 @@ from imzed.arcs import ArcError, cell_arcs, compare_with_kit, evaluate, input_pi
 from imzed.characterise import Conventions
 from imzed.flow import CONFIGURATIONS, arc_name, left_out_report
 from imzed.interp import interpolate
-from imzed.liberty.reader import THRESHOLDS, TABLE_NAMES, Table, read_kit, read_kit_liberty
+from imzed.liberty.reader import (SPLIT_BY_EDGE, THRESHOLDS, TABLE_NAMES, Table, Timing, read_kit,
+                                  read_kit_liberty, same_arc_kind)
 
 CLASSES = {"combinational": "data", "three_state_enable": "enable", "three_state_disable": "disable"}
 CAPACITANCE = "capacitance"
@@ -317,6 +318,85 @@ def find_timing(pin, key: tuple, inputs):
     return found[0] if found else None
 
 
+def split_type(timing_type: str) -> tuple[str, str | None]:
+    """The arc type that an edge-split kit arc is half of, and its output edge; other types stand alone."""
+    for name in SPLIT_BY_EDGE:
+        for edge in EDGES:
+            if timing_type == f"{name}_{edge}":
+                return name, edge
+    return timing_type, None
+
+
+def table_edge(table: str) -> str:
+    return "rise" if "rise" in table else "fall"
+
+
+def names_states(when: str, states, inputs) -> bool:
+    """True where when holds on exactly the given side states, whatever the level of the other pins."""
+    try:
+        for levels in itertools.product((0, 1), repeat=len(inputs)):
+            given = dict(zip(inputs, levels))
+            inside = any(all(given[pin] == level for pin, level in state.items()) for state in states)
+            if bool(evaluate(when, given)) != inside:
+                return False
+    except ArcError as error:
+        raise FindingsError(f"cannot weigh when {when!r}: {error}") from None
+    return True
+
+
+def kit_key(output: str, timing) -> tuple:
+    return output, timing.related_pin, timing.timing_type, timing.timing_sense, timing.when
+
+
+def edge_halves(kit_pin, arc, inputs, kit_only: list[tuple]) -> dict:
+    """The kit arcs, left unmatched by compare_with_kit, that serve an Imzed arc without when, by output edge.
+
+    A kit arc split by output edge serves its edge when its when is absent or names the data level
+    that gives that edge. An arc of Imzed's own type serves both edges when its when names the side
+    states of the arc, such as the enable level on a three-state cell's data arc."""
+    if kit_pin is None or arc.when is not None:
+        return {}
+    found = {}
+    for timing in kit_pin.timings:
+        if kit_key(arc.output, timing) not in kit_only or timing.related_pin != arc.related_pin \
+                or timing.timing_sense != arc.timing_sense:
+            continue
+        base, edge = split_type(timing.timing_type)
+        if base != arc.timing_type:
+            continue
+        if edge is None:
+            states = [state for edge_states in arc.states.values() for state in edge_states]
+            if timing.when is None or not names_states(timing.when, states, inputs):
+                continue
+            edges = EDGES
+        elif timing.when is None or names_states(timing.when, arc.states[edge], inputs):
+            edges = (edge,)
+        else:
+            continue
+        for served in edges:
+            if served in found:
+                raise FindingsError(f"pin {kit_pin.name} has two kit arcs from {arc.related_pin} that serve the "
+                                    f"{served} edge of its {arc.timing_type} arc: {found[served].timing_type} and "
+                                    f"{timing.timing_type}")
+            found[served] = timing
+    return found
+
+
+def joined_timing(key: tuple, halves: dict) -> Timing:
+    """One kit arc of Imzed's type from the arcs that serve its edges, each giving the tables of its own edge."""
+    output, related_pin, timing_type, timing_sense, when = key
+    tables = {name: table for edge, half in halves.items() for name, table in half.tables.items()
+              if table_edge(name) == edge}
+    return Timing(related_pin=related_pin, timing_type=timing_type, timing_sense=timing_sense, when=when,
+                  sdf_cond=None, tables=tables)
+
+
+def half_note(timing, arc_type: str) -> str:
+    if timing.timing_type == arc_type:
+        return f"the kit's arc has when {timing.when}, which holds on exactly the side states of this arc"
+    return f"kit table from its {timing.timing_type} arc, when {timing.when or 'always'}"
+
+
 def find_result_arc(result: dict | None, key: tuple, inputs):
     if result is None:
         return None
@@ -403,8 +483,10 @@ def read_result(path: Path, kit, corner: str, cell: str) -> dict:
 def check_header(written, kit_library, path):
     for key in ("time_unit", "capacitive_load_unit", *THRESHOLDS):
         if written.attributes.get(key) != kit_library.attributes.get(key):
+            refusal = (", so the transition tables would be compared in different conventions"
+                       if key in THRESHOLDS else "")
             raise FindingsError(f"{path}: {key} is {written.attributes.get(key)!r}, the kit's "
-                                f"{kit_library.attributes.get(key)!r}")
+                                f"{kit_library.attributes.get(key)!r}{refusal}")
 
 
 def read_inputs(kit, corner: str, cells: list[str], libs: Path, out: Path, corner_reason: str | None = None) \
@@ -485,6 +567,18 @@ def cell_rows(kit, corner: str, cell: str, inputs: CornerInputs, capacitances, c
     cell_reason = left_out.cells.get(cell) or left_out.corner
     rows = []
 
+    # pair the kit's edge-split arcs with Imzed's arcs
+    halves = {}
+    for arc in ours:
+        key = (arc.output, arc.related_pin, arc.timing_type, arc.timing_sense, arc.when)
+        if key in imzed_only:
+            found = edge_halves(kit_cell.pins.get(arc.output), arc, pins, kit_only)
+            if found:
+                halves[key] = found
+    used = {kit_key(key[0], timing) for found in halves.values() for timing in found.values()}
+    kit_only = [key for key in kit_only if key not in used]
+    imzed_only = [key for key in imzed_only if set(halves.get(key, ())) != set(EDGES)]
+
     # arcs of the function
     for arc in ours:
         key = (arc.output, arc.related_pin, arc.timing_type, arc.timing_sense, arc.when)
@@ -514,25 +608,22 @@ def cell_rows(kit, corner: str, cell: str, inputs: CornerInputs, capacitances, c
         # weigh an arc the kit lacks against the kit's arc without when
         kit_pin = kit_cell.pins.get(arc.output)
         kit_timing = find_timing(kit_pin, key, pins)
-        actions = []
-        if key in imzed_only:
+        found = halves.get(key, {})
+        if found:
+            kit_timing = joined_timing(key, found)
+        missing = [edge for edge in EDGES if edge not in found] if key in imzed_only else []
+        if missing and not found:
             kit_timing = find_timing(kit_pin, key[:4] + (None,), pins) if arc.when else None
-            status = "Imzed only" if status == "in library" else f"Imzed only ({status})"
-            if any(other[:3] == key[:3] for other in kit_only):
-                actions.append((MISMATCH, "the kit's arc of these pins and type has "
-                                + ", ".join(f"{other[3]} when {other[4] or 'always'}" for other in kit_only
-                                            if other[:3] == key[:3])))
-            elif arc.timing_type == "three_state_disable" and not any(
-                    timing.timing_type == "three_state_disable" for timing in kit_pin.timings):
-                actions.append((MISSING_DISABLE, f"pin {arc.output} has three_state {kit_pin.three_state} and "
-                                                 f"no three_state_disable arc"))
-            else:
-                actions.append((MISSING_ARC, f"{arc.timing_sense} when {arc.when or 'always'}"
-                                + (", weighed against the kit's arc without when" if kit_timing else "")))
+        actions = {edge: edge_actions(arc, kit_pin, kit_only, kit_timing, found, edge) for edge in missing}
         note = ("Imzed writes no transitions on a disable arc" if arc.timing_type == "three_state_disable"
                 else "not measured")
         for row in arc_rows(kit, corner, cell, key, status, kit_timing, measured, note):
-            for action, evidence in actions:
+            edge = table_edge(row.table)
+            if edge in actions:
+                row.status = "Imzed only" if status == "in library" else f"Imzed only ({status})"
+            elif edge in found:
+                row.evidence.append(half_note(found[edge], arc.timing_type))
+            for action, evidence in actions.get(edge, []):
                 row.act(action, evidence)
             recharacterise_rule(row, kit.netlist_kind)
             if arc.timing_type == "three_state_disable":
@@ -542,7 +633,8 @@ def cell_rows(kit, corner: str, cell: str, inputs: CornerInputs, capacitances, c
     # arcs of the kit that the function lacks
     for key in kit_only:
         kit_timing = find_timing(kit_cell.pins.get(key[0]), key, pins)
-        same_pins = [arc for arc in ours if (arc.output, arc.related_pin, arc.timing_type) == key[:3]]
+        same_pins = [arc for arc in ours
+                     if (arc.output, arc.related_pin, arc.timing_type) == (key[0], key[1], split_type(key[2])[0])]
         for row in arc_rows(kit, corner, cell, key, "kit only", kit_timing, {}, "no arc of the function"):
             if same_pins:
                 row.act(MISMATCH, "Imzed's arcs of these pins and type are "
@@ -581,6 +673,29 @@ def cell_rows(kit, corner: str, cell: str, inputs: CornerInputs, capacitances, c
                 netlist_rule(row, capacitance, kit.netlist_kind, femto)
             rows.append(row)
     return rows
+
+
+def edge_actions(arc, kit_pin, kit_only: list[tuple], kit_timing, found: dict, edge: str) -> list[tuple]:
+    """The action on one output edge of an arc that no kit arc serves.
+
+    A kit arc of the same pins and type, or its half of this edge, is a sense or when mismatch; a
+    three-state pin with no disable arc of either kind lacks it; anything else is a missing arc."""
+    key = (arc.output, arc.related_pin, arc.timing_type)
+    others = [other for other in kit_only if (other[0], other[1], split_type(other[2])[0]) == key
+              and split_type(other[2])[1] in (None, edge)]
+    if others:
+        return [(MISMATCH, "the kit's arc of these pins and type has "
+                 + ", ".join((f"{other[2]} " if other[2] != arc.timing_type else "")
+                             + f"{other[3]} when {other[4] or 'always'}" for other in others))]
+    if found:
+        return [(MISSING_ARC, f"the kit splits this arc by output edge and has no {arc.timing_type}_{edge} arc "
+                              f"from {arc.related_pin}")]
+    if arc.timing_type == "three_state_disable" and not any(
+            split_type(timing.timing_type)[0] == "three_state_disable" for timing in kit_pin.timings):
+        return [(MISSING_DISABLE, f"pin {arc.output} has three_state {kit_pin.three_state} and "
+                                  f"no three_state_disable arc")]
+    return [(MISSING_ARC, f"{arc.timing_sense} when {arc.when or 'always'}"
+             + (", weighed against the kit's arc without when" if kit_timing else ""))]
 
 
 def pin_capacitance(written_cell, result: dict | None, pin: str, edge: str, capacitance) -> float | None:
@@ -702,11 +817,17 @@ def action_counts(rows: list[Row]) -> dict[str, int]:
     return {action: sum(1 for row in rows if action in row.actions) for action in ACTIONS}
 
 
-def count_lines(rows: list[Row], corners: list[str]) -> list[str]:
-    """Rows per action and corner, with the rule of each action."""
+def count_text(count: int, action: str, corner: str, unjudged) -> str:
+    return "not judged" if action == UNLIKE_CORNER and corner in unjudged else str(count)
+
+
+def count_lines(rows: list[Row], corners: list[str], unjudged=()) -> list[str]:
+    """Rows per action and corner, with the rule of each action; unjudged names the corners where the
+    action kit corner unlike the device models could not be weighed."""
     lines = ["| Action | " + " | ".join(corners) + " | Rule |", "|" + "---|" * (len(corners) + 2)]
     by_corner = {corner: action_counts([row for row in rows if row.corner == corner]) for corner in corners}
-    lines += [f"| {action} | " + " | ".join(str(by_corner[corner][action]) for corner in corners)
+    lines += [f"| {action} | " + " | ".join(count_text(by_corner[corner][action], action, corner, unjudged)
+                                            for corner in corners)
               + f" | {markdown_cell(RULES[action])} |" for action in ACTIONS]
     lines.append("| rows | " + " | ".join(str(sum(1 for row in rows if row.corner == corner)) for corner in corners)
                  + " | a row can carry several actions |")
@@ -768,10 +889,14 @@ def corner_lines(medians: list[CornerMedian], ratio_table: list[str], unlike_not
     return lines
 
 
+def paragraphs(notes) -> list[str]:
+    return [line for note in notes for line in (note, "")]
+
+
 def write_markdown(rows: list[Row], path: Path, kit_name: str, corner: str, failures: list[str],
-                   corners: list[str] | None = None):
-    lines = [f"# Findings against the kit's tables, {kit_name} {corner}", "", LEGEND, "", "## Actions", "",
-             *count_lines(rows, [corner]), ""]
+                   corners: list[str] | None = None, notes=(), unjudged=()):
+    lines = [f"# Findings against the kit's tables, {kit_name} {corner}", "", LEGEND, "", *paragraphs(notes),
+             "## Actions", "", *count_lines(rows, [corner], unjudged), ""]
     lines += corners or []
     if failures:
         lines += ["## Checks that could not run", "", *[f"- {failure}" for failure in failures], ""]
@@ -781,13 +906,14 @@ def write_markdown(rows: list[Row], path: Path, kit_name: str, corner: str, fail
 
 
 def write_summary(rows: list[Row], path: Path, kit_name: str, command: str, commit: str, failures: list[str],
-                  corner_names: list[str], corners: list[str] | None = None, histograms: list[str] | None = None):
+                  corner_names: list[str], corners: list[str] | None = None, histograms: list[str] | None = None,
+                  notes=(), unjudged=()):
     acting = [row for row in rows if row.actions != [NONE]]
     lines = [f"Generated by `{command}` on commit {commit}. Do not edit.", "",
              f"# Findings against the kit's tables, {kit_name}", "",
              LEGEND + " Rows without an action are left out here, and the full table of each corner is "
-             f"findings.{kit_name}.CORNER.md in the reports folder of the audit's output.", "", "## Actions", "",
-             *count_lines(rows, corner_names), ""]
+             f"findings.{kit_name}.CORNER.md in the reports folder of the audit's output.", "", *paragraphs(notes),
+             "## Actions", "", *count_lines(rows, corner_names, unjudged), ""]
     lines += corners or []
     if histograms:
         lines += ["## Histograms", "", "Signed error (kit - measured) / |measured| of every entry compared, per corner "
@@ -799,6 +925,30 @@ def write_summary(rows: list[Row], path: Path, kit_name: str, command: str, comm
               f"in findings.{kit_name}.CORNER.md.", "", *markdown_table(acting, corner_column=True, brief=True)]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
+
+
+# conventions
+
+def convention_notes(kit_libraries: dict) -> list[str]:
+    """Sentences on the kit's conventions that a reader of its findings would not expect, by the kit's
+    Liberty of each corner: a slew derate other than 1, and three-state arcs split by output edge."""
+    notes = []
+    derates = {corner: float(library.attributes["slew_derate_from_library"])
+               for corner, library in kit_libraries.items()}
+    if any(derate != 1 for derate in derates.values()):
+        where = (f"{next(iter(derates.values())):g} at every corner" if len(set(derates.values())) == 1
+                 else ", ".join(f"{derate:g} at {corner}" for corner, derate in derates.items()))
+        notes.append(f"The kit's Liberty gives slew_derate_from_library {where}, and Imzed writes its libraries "
+                     f"with the kit's header, so both tables of every comparison are in the same convention and "
+                     f"the audit stops on a written library whose derate or thresholds differ from the kit's.")
+    split = any(split_type(timing.timing_type)[1] for library in kit_libraries.values()
+                for cell in library.cells.values() for pin in cell.pins.values() for timing in pin.timings)
+    if split:
+        notes.append("The kit splits its three-state arcs by output edge. Imzed's enable and disable arcs are "
+                     "weighed against the halves, cell_rise and rise_transition against the _rise arc and "
+                     "cell_fall and fall_transition against the _fall arc, whose when names the data level that "
+                     "gives that edge.")
+    return notes
 
 
 # signoff's reference entries
@@ -838,10 +988,11 @@ def overlap(first, second, inputs) -> bool:
         raise FindingsError(f"cannot compare when {first!r} with {second!r}: {error}") from None
 
 
-def kit_twins(kit_pin, timing, inputs) -> list:
+def kit_twins(kit_pin, timing, inputs, table: str | None = None) -> list:
     """The kit arcs that signoff weighs one written arc against, of which it takes the largest value."""
     twins = [other for other in kit_pin.timings
-             if (other.related_pin, other.timing_type) == (timing.related_pin, timing.timing_type)
+             if other.related_pin == timing.related_pin
+             and same_arc_kind(other.timing_type, timing.timing_type, table)
              and {other.timing_sense, timing.timing_sense} != {"positive_unate", "negative_unate"}
              and overlap(other.when, timing.when, inputs)]
     if timing.when:
@@ -884,7 +1035,8 @@ def reference_check(entries: list[dict], kit_library, written: dict, ps: float) 
             if i >= len(own_table.index_1) or j >= len(own_table.index_2):
                 raise FindingsError(f"signoff judged {cell} {arc} {table} at index {i} {j}, outside the table")
             own = own_table.values[i][j] * ps
-            twins = [twin.tables[table] for twin in kit_twins(kit_library.cells[cell].pins[output], timing, inputs)
+            kit_pin = kit_library.cells[cell].pins[output]
+            twins = [twin.tables[table] for twin in kit_twins(kit_pin, timing, inputs, table)
                      if two_dimensional(twin.tables.get(table))]
             if not twins:
                 raise FindingsError(f"signoff judged {cell} {arc} {table}, which the kit lacks")
