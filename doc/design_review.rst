@@ -228,10 +228,17 @@ Faults in the plan
        point, but the two grids differ (10.67 fF against 9.49 fF at tt). Part
        of the rise difference (5.8%) was load mismatch.
      - medium
-     - Both twins will also run on one common grid (hd slews, external loads
-       cut at hdll's largest) and be compared at equal slew and external
-       load.
-     - Not built yet (Release 3). Held by ``imzed:twin:sky130hdll``.
+     - Both twins run directly on one common grid per arc and condition (hd
+       slews at equal physical 20-80% time, external loads cut at hdll's
+       largest), with neither pin's own capacitance taken off the loads, and
+       are compared at equal slew and external load
+       (``python3 -m imzed.twin``).
+     - ``tests/test_twin.py``: the common grid, the cut and the slew
+       conversion by each kit's derate; one delta at tt recomputed from the
+       two twins' libraries at the index that gives the same external load
+       on each, which a pin capacitance counted twice on either twin or the
+       hdll table read at hd's derate moves by more than twice its 3 ps
+       tolerance.
    * - F13
      - The kit median on ebufn_2 A to Z at tt came to 10.5% on the extracted
        netlist, above the 10% bound.

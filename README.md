@@ -9,11 +9,11 @@ Release 1 covers these cells and corners:
 | sky130_fd_sc_hd (`sky130hd`) | ebufn_2 (active-low enable TE_B), einvp_1 (active-high TE), einvn_8 (active-low TE_B), mux2i_1, inv_1, buf_1, nand2_1 | Magic extraction of the kit's `.mag`, capacitance only | ff (1.95 V, -40 C), tt (1.80 V, 25 C), ss (1.60 V, 100 C) |
 | sg13g2_stdcell (`ihp-sg13g2`) | sg13g2_ebufn_2, sg13g2_a21oi_1, sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1 | the kit's SPICE netlist, plain | fast (1.32 V, -40 C), typ (1.20 V, 25 C), slow (1.08 V, 125 C) |
 
-The inverter and the buffer of each kit are the audit's reference cells: they show, per corner and table, how far the kit's own tables lie from the device models on this machine, against the typical corner (section Audit). With nand2_1 they give ABC the cells it needs to map the logic around the three-state drivers with `abc -liberty` (section Yosys mapping). They are characterised, refined and judged like every other cell.
+The inverter and the buffer of each Release 1 kit are the audit's reference cells: they show, per corner and table, how far the kit's own tables lie from the device models on this machine, against the typical corner (section Audit). With nand2_1 they give ABC the cells it needs to map the logic around the three-state drivers with `abc -liberty` (section Yosys mapping). They are characterised, refined and judged like every other cell.
 
 The sky130hd ff and ss corners are characterised and audited but left out of the committed libraries, because they miss the kit median (section Accuracy).
 
-The kit table also holds `sky130hdll`, the library of Release 3's twin, whose characterisation is not built yet (`signoff/pending`). It lies outside `libs.ref` under `$PDK_ROOT/sky130_fd_sc_hdll`, with gzipped Liberty for ff_100C_1v95, tt_025C_1v80 and ss_n40C_1v44 and no `.mag` view. Its cells are extracted from the library's GDS with the same capacitance-only extraction as hd: `extract/gds_to_mag.tcl` reads the GDS, annotates the pins from the LEF, because many hdll pin labels lie just outside their pin shapes and Magic would read them as plain text, and saves the cell's `.mag` view for `extract/extract.tcl`. Each extraction must give exactly the transistors of the kit's CDL, by model, W and L with `m=` counted, or it fails. sky130_fd_sc_hdll__ebufn_2 comes out with the CDL's 12 devices and ports.
+Release 3 adds `sky130hdll`, whose ebufn_2 is characterised beside hd's ebufn_2 at the hdll kit's three conditions and compared with it on a common grid (section hdll twin). Only its ss_n40C_1v44 library is written; the other two corners miss the kit median.
 
 ## Commands
 
@@ -29,7 +29,7 @@ Then you need two commands, both run from the repository root on a machine with 
 
 | command | what it does |
 |---|---|
-| `make audit` | installs the package, characterises every cell of both kits at every corner with the own checks, runs `signoff run` on both configurations, maps a small design with Yosys, audits the kits' tables and prints the pending list |
+| `make audit` | installs the package, characterises every cell of the three kits at every corner with the own checks, runs `signoff run` on the three configurations, maps a small design with Yosys, audits the kits' tables, writes the twin report and prints the pending list |
 | `make test` | installs the package with its test extra and runs the pytest suite |
 
 `make samples` copies the libraries and unseen-point reports of `make audit` into `lib/` and `reports/unseen/`, which are committed. `.ci/run` runs the tests and a fixed sample of the main job on a fresh clone, and fails when any step fails.
@@ -47,7 +47,7 @@ Every `imzed` command can be run from any folder. It reads its grids from `grids
 
 | option | meaning |
 |---|---|
-| `--kit` | `sky130hd` or `ihp-sg13g2` |
+| `--kit` | `sky130hd`, `ihp-sg13g2` or `sky130hdll` |
 | `--corner` | a corner of the kit, repeated for several |
 | `--cell` | a cell of the release, short or full name, repeated for several (default: every cell of the release) |
 | `--outside-release` | accept a kit cell that the release does not cover; its library says so in its header comment, and no `signoff` configuration judges it |
@@ -102,6 +102,7 @@ Every Python package named in `pyproject.toml` is served by PyPI, so none is rep
 | `build/reports/sdf_slots.KIT.txt` | the slot check, one line per slot part |
 | `build/paths/KIT.CORNER/` and `build/reports/paths.KIT.txt` | the completed path decks with OpenSTA's raw ones, and the playback report, one line per path |
 | `reports/findings.KIT.md` | committed short findings per kit: the counts per action and corner, the kit median per corner, the reference cells' ratios, the text histograms and the rows with an action, written by `imzed audit` |
+| `build/reports/twin.sky130hdll.csv` and `reports/twin.sky130hdll.md` | every common-grid point of the hd and hdll ebufn_2 twins, and the committed twin report, written by `python3 -m imzed.twin` |
 | `reports/disable_convention.sky130hd.tt.md` | the disable convention study, generated by `imzed study --kit sky130hd --corner tt` and committed |
 
 `signoff` judges the committed libraries, and its `[[rebuilt]]` entries require the ones that CI rebuilds to equal them.
@@ -283,6 +284,14 @@ No row raised missing disable arc, sense or when mismatch, or capacitance measur
 | ihp-sg13g2 | typ | 4.16% over 3816 entries | 3.20% over 2296 kit grid points |
 | ihp-sg13g2 | slow | 3.04% over 3734 entries | 2.45% over 2296 kit grid points |
 
+On sky130hdll the audit weighs Imzed's enable and disable tables against the kit's split arcs of the same output edge (cell_rise and rise_transition against the `_rise` arc, cell_fall and fall_transition against `_fall`), counts a split pair as the arc for the missing-arc and sense rules, and stops on a written library whose slew derate or thresholds differ from the kit's. The kit ships no SPICE netlist, so its plain driver-off capacitance is taken on the CDL, each transistor rewritten as a device of the same W and L. The hdll release has no inverter or buffer, so the action kit corner unlike the device models is not judged there, and the reports say so. `python3 -m imzed audit --kit sky130hdll --corner ff_100C_1v95 --corner tt_025C_1v80 --corner ss_n40C_1v44 --libs build/lib` gives, in `reports/findings.sky130hdll.md`:
+
+| corner | libraries | rows | capacitance from a netlist without junctions or wiring | re-characterise | disable convention differs | none | `signoff`'s kit median | the audit's own median |
+|---|---|---|---|---|---|---|---|---|
+| ff_100C_1v95 | left out | 12 | 2 | 5 | 2 | 5 | none | 9.20% over 280 kit grid points |
+| tt_025C_1v80 | left out | 12 | 2 | 7 | 2 | 3 | none | 10.86% over 280 kit grid points |
+| ss_n40C_1v44 | written | 12 | 2 | 5 | 2 | 5 | 9.92% over 360 entries | 9.41% over 280 kit grid points |
+
 The reference cells' kit over measured ratios, each at its corner and at the typical corner, and the pooled shift:
 
 | kit | corner | table | inv_1 | buf_1 | shift against the typical corner |
@@ -417,6 +426,70 @@ The rows of the delval table for the X transitions come from the standard's tabl
 
 `python3 -m imzed.sdf.opensta --libs lib/sky130hd/tt --out build` has OpenSTA write SDF for the bus design in `designs/bus/` (ebufn_2, einvp_1 and einvn_8 on one net that feeds A0 of a mux2i_1, with the bus load set by `set_load` in `bus.sdc`) with `sta/write_sdf.tcl`. The reader then reads it, and every slot is compared with the same run's `report_dcalc`, within the rounding of the printed digits (0.001 ps). On the committed sky130hd tt libraries all 108 slots of the 14 IOPATHs agree. OpenSTA 3.1.0 writes two delvals on each enable IOPATH and no disable arc at all, so an annotator that follows the standard gives the disable transitions 0Z and 1Z the enable delays. On einvp_1 that is 649.4 ps for 0Z where the disable arc gives 427.9 ps, and 228.8 ps for 1Z against 576.6 ps. The comparison lists these slots as absent. OpenSTA also writes `IOPATH S Y` of mux2i_1 twice without edges, once per sense, so the second entry replaces the first. Yosys 0.69 writes no SDF, while nextpnr-ice40 does, and its file is read in the tests (`tests/fixtures/`).
 
+## hdll twin
+
+Release 3 characterises sky130_fd_sc_hdll__ebufn_2 beside its hd twin sky130_fd_sc_hd__ebufn_2 and reports what changes in every arc when you swap one for the other on the same net.
+
+| kit | cells | netlist | corners |
+|---|---|---|---|
+| sky130_fd_sc_hdll (`sky130hdll`) | ebufn_2 | Magic extraction of the kit's GDS, capacitance only | ff_100C_1v95 (1.95 V, 100 C), tt_025C_1v80 (1.80 V, 25 C), ss_n40C_1v44 (1.44 V, -40 C) |
+| sky130_fd_sc_hd (`sky130hd`) | ebufn_2 | as for Release 1 | ff_100C_1v95 and ss_n40C_1v44, besides ff, tt and ss |
+
+The hdll library lies outside `libs.ref` under `$PDK_ROOT/sky130_fd_sc_hdll`, with gzipped Liberty for its three corners and no `.mag` view. Its cells are extracted from the library's GDS with the same capacitance-only extraction as hd: `extract/gds_to_mag.tcl` reads the GDS, annotates the pins from the LEF, because many hdll pin labels lie just outside their pin shapes and Magic would read them as plain text, and saves the cell's `.mag` view for `extract/extract.tcl`. Each extraction must give exactly the transistors of the kit's CDL, by model, W and L with `m=` counted, or it fails. sky130_fd_sc_hdll__ebufn_2 comes out with the CDL's 12 devices and ports. The hd kit ships the hdll conditions ff_100C_1v95 and ss_n40C_1v44 too, so they are two more sky130hd corners, characterised for ebufn_2 alone. They are not SDF corners: the hd bus SDF takes its triples from ff, tt and ss.
+
+The hdll Liberty differs from hd's in two ways that the flow follows.
+
+- Its `slew_derate_from_library` is 0.75 with 20% and 80% slew thresholds. A deck's input ramp therefore has a 20-80% time of 0.75 times the table's input transition, and a written transition is the output's 20-80% time divided by 0.75. The written library keeps the kit's derate and says so in its header comment.
+- It splits the enable and disable arcs by output edge (`three_state_enable_rise` with `when : "(A)"`, `three_state_enable_fall` with `(!A)`, and likewise for disable). Imzed writes one `three_state_enable` and one `three_state_disable` arc, as on hd, and each edge's grid starts from the kit's arc of that edge.
+
+### Kit median and unseen points
+
+The figures below come from `signoff run --only reference` on copies of `signoff/sky130hdll.toml` and `signoff/sky130hd.toml` naming the libraries of `imzed characterise --kit sky130hdll --corner ff_100C_1v95 --corner tt_025C_1v80 --corner ss_n40C_1v44` and `imzed characterise --kit sky130hd --corner ff_100C_1v95 --corner ss_n40C_1v44 --cell ebufn_2`, with the committed sky130hd tt library of ebufn_2. Each median is that of ebufn_2 alone, the only cell at these corners.
+
+| kit | corner | kit median error of ebufn_2 | written |
+|---|---|---|---|
+| sky130hdll | ff_100C_1v95 | 11.34% over 392 entries | no, left out |
+| sky130hdll | tt_025C_1v80 | 11.42% over 360 entries | no, left out |
+| sky130hdll | ss_n40C_1v44 | 9.92% over 360 entries | yes, `lib/sky130hdll/ss_n40C_1v44/` |
+| sky130hd | ff_100C_1v95 | 11.20% over 652 entries | no, left out |
+| sky130hd | tt | 11.73% over 336 entries | yes, as one of seven cells (8.80% over all) |
+| sky130hd | ss_n40C_1v44 | 18.38% over 360 entries | no, left out |
+
+ebufn_2 misses the 10% bound on its own at most conditions of both kits, and hd tt passes only over its seven cells. The kits index by total net capacitance and give Z 2.754 fF (hd) and 2.963 fF (hdll), about half the extracted driver-off value (5.2 to 5.6 fF at tt), so at equal index Imzed's runs see a lighter external load than the kit's did. Every three-state table of both twins passes the unseen-point check at every one of these corners (`reports/unseen/`), so the tables agree with ngspice. The left-out corners stand in `signoff/pending` with their medians. As a probe, the hdll inverter and buffer were characterised at the three corners too: their medians at tt were 7.31% and 12.43%, at ff 14.41% and 24.26% and at ss 23.15% and 8.56%, and with them in the library the ss median would have been 15.5%. They are not in the release, whose cell is ebufn_2 alone.
+
+| kit | corner | worst unseen point of ebufn_2, against its bound of 5% or 2 ps |
+|---|---|---|
+| sky130hdll | ff_100C_1v95 | -4.39%, -6.304 ps (0.88 of its bound) on A/combinational cell_rise, 10 tables pass |
+| sky130hdll | tt_025C_1v80 | +3.28%, +2.255 ps (0.66 of its bound) on TE_B/three_state_disable cell_fall, 10 tables pass |
+| sky130hdll | ss_n40C_1v44 | +4.94%, +1.655 ps (0.83 of its bound) on TE_B/three_state_disable cell_fall, 10 tables pass |
+| sky130hd | ff_100C_1v95 | -4.50%, -23.623 ps (0.90 of its bound) on TE_B/three_state_enable cell_rise, 10 tables pass |
+| sky130hd | ss_n40C_1v44 | +4.17%, +2.553 ps (0.83 of its bound) on A/combinational fall_transition, 10 tables pass |
+
+`signoff run signoff/sky130hdll.toml` judges the ss_n40C_1v44 library. Its 9 failing arcs items on Z are the doubled pin capacitance of section Own checks, and `imzed.signoff_z` reads each at the index plus Z's own 4.354 or 4.690 fF within 1.4% of `signoff`'s ngspice value. That agreement also shows that `signoff` and Imzed apply the 0.75 derate alike.
+
+### Twin report
+
+`python3 -m imzed.twin [--condition ff|tt|ss ...] [--out build] [--report reports/twin.sky130hdll.md]` runs both cells directly in ngspice at the three conditions and writes every grid point to `OUT/reports/twin.sky130hdll.csv` and a short report. The committed `reports/twin.sky130hdll.md` was generated by `python3 -m imzed.twin`.
+
+The two kits' grids differ (at tt hd's load index ends at 128.2 fF and hdll's at 88.1 fF), so each arc and condition gets one common grid. Its slews are the hd kit's, at equal physical 20-80% time on both cells, and its external loads are the hd kit's index less hd's own Z capacitance, cut at hdll's largest external load. Both cells drive exactly these capacitors, so the comparison is what a user sees who swaps one cell for the other on the same net. Each disable arc runs on its own cell's pull resistor. The report gives, per arc, table and condition, the median and worst difference (hdll minus hd) in ps and %, and the Z capacitance, pull resistor and LEF area of both cells.
+
+| arc | table | ff | tt | ss |
+|---|---|---|---|---|
+| A to Z data | cell_rise | +17.1 (+12.2%) / +104.5 at 282.3 ps, 121.55 fF | +22.4 (+12.1%) / +113.9 at 1500.0 ps, 85.15 fF | +70.0 (+14.0%) / +490.5 at 5000.0 ps, 91.56 fF |
+| A to Z data | cell_fall | +20.2 (+14.0%) / +102.2 at 1500.0 ps, 121.55 fF | +29.9 (+15.1%) / +121.4 at 1500.0 ps, 85.15 fF | +133.3 (+16.7%) / +337.4 at 5000.0 ps, 0.50 fF |
+| A to Z data | rise_transition | +17.3 (+14.3%) / +141.8 at 10.0 ps, 121.55 fF | +15.4 (+12.2%) / +110.0 at 53.1 ps, 85.15 fF | +62.9 (+16.9%) / +533.8 at 28.2 ps, 91.56 fF |
+| A to Z data | fall_transition | +1.9 (+1.7%) / +3.2 at 10.0 ps, 26.02 fF | +2.7 (+3.6%) / +3.8 at 10.0 ps, 7.92 fF | +15.0 (+9.4%) / +16.1 at 28.2 ps, 7.69 fF |
+| TE_B to Z enable | cell_rise | +44.0 (+17.3%) / +215.1 at 1500.0 ps, 0.50 fF | +39.4 (+15.0%) / +132.0 at 1500.0 ps, 85.15 fF | +121.6 (+15.7%) / +507.0 at 5000.0 ps, 91.56 fF |
+| TE_B to Z enable | cell_fall | +12.4 (+9.3%) / +80.5 at 1500.0 ps, 0.50 fF | +14.8 (+10.4%) / +94.7 at 1500.0 ps, 85.15 fF | +77.2 (+11.5%) / +296.5 at 5000.0 ps, 0.50 fF |
+| TE_B to Z enable | rise_transition | +10.0 (+14.1%) / +141.8 at 53.1 ps, 121.55 fF | +10.7 (+11.6%) / +110.0 at 23.1 ps, 85.15 fF | +61.8 (+16.9%) / +533.8 at 28.2 ps, 91.56 fF |
+| TE_B to Z enable | fall_transition | +1.3 (+1.8%) / +1.8 at 10.0 ps, 26.02 fF | +1.6 (+2.2%) / +2.0 at 53.1 ps, 19.89 fF | +6.5 (+4.8%) / +7.3 at 79.4 ps, 19.12 fF |
+| TE_B to Z disable | cell_rise | +2.4 (+0.7%) / -28.8 at 1500.0 ps, 0.50 fF | +3.3 (+1.5%) / -3.9 at 1500.0 ps, 0.50 fF | +231.9 (+71.2%) / +1122.0 at 223.6 ps, 91.56 fF |
+| TE_B to Z disable | cell_fall | +9.8 (+3.2%) / -84.3 at 1500.0 ps, 26.02 fF | +7.4 (+4.1%) / -37.1 at 1500.0 ps, 0.50 fF | +333.4 (+108.1%) / +1172.6 at 5000.0 ps, 91.56 fF |
+
+By the medians, hdll's ebufn_2 is 9% to 17% slower than hd's on every delay and rising transition of its data and enable arcs, and 2% to 9% slower on its falling transitions. It has 0.3 to 0.4 fF more driver-off capacitance on Z and 11% more area (12.512 against 11.261 um2). At ss the disable arcs run on 100 kohm (hd) and 200 kohm (hdll), so their difference there is mostly the resistors'.
+
+`tests/test_twin.py` recomputes one delta at tt from the two twins' libraries (hd's committed one and hdll's tt library, kept in `tests/cases/twin/` because that corner is left out), read at the same physical slew and at the index that gives the same external load on each. A pin capacitance counted twice on either twin, or the hdll table read at hd's derate, moves that delta by more than twice the test's 3 ps tolerance. The test runs the command at tt, so CI runs both twins there. The ff and ss conditions cost about 450 core-seconds more and run in `make audit`.
+
 ## CI
 
 `.ci/run` installs what it uses, runs `make test`, and then characterises the fixed sample named in `.ci/sample.toml` from an empty cache: every cell at every corner whose libraries are committed, and the reference cells inv_1 and buf_1 at the left-out sky130hd ff and ss corners. The other cells of ff and ss are not characterised in CI, because einvn_8 alone takes about 500 s of one core at ff and longer at ss; their findings stand in the committed `reports/findings.sky130hd.md` from the full run. The whole characterisation of both kits does not fit the CI budget of 60 minutes on two cores (see Performance). The sample runs the unseen-point check again on every three-state cell of sky130hd tt and on sg13g2_ebufn_2 at typ. sg13g2_ebufn_2 at fast and slow is not run again, because its refined enable tables (16 x 18 and 10 x 12 entries) make each corner's check cost about 11 minutes of CI on two cores (the typ step took 895 s, against 215 s for fast without the check). With all three, CI on two cores would take about 3790 s, over its budget of 60 minutes. A cell of the sample that is not run again takes its verdicts from the committed report `reports/unseen/KIT.CORNER.txt`, and CI fails unless the library just written is the very file that report judged (equal SHA-256).
@@ -451,4 +524,4 @@ Refinement decks now run one per table and output edge. A deck of a pass of sg13
 
 ## Pending list
 
-`signoff/pending` holds a row for every figure not yet met and every part of the plan not yet built. `signoff` reads the rows keyed `sky130hd:CHECK:ITEM`, and the rows keyed `imzed:AREA:ITEM` are the project's own. A row never names an accuracy check (kit median, unseen points, timed paths): `python3 -m imzed.pending --check` fails on such a row, and CI prints the whole list.
+`signoff/pending` holds a row for every figure not yet met and every part of the plan not yet built. `signoff` reads the rows keyed `sky130hd:CHECK:ITEM`, `sg13g2:CHECK:ITEM` and `sky130hdll:CHECK:ITEM`, and the rows keyed `imzed:AREA:ITEM` are the project's own. A row never names an accuracy check (kit median, unseen points, timed paths): `python3 -m imzed.pending --check` fails on such a row, and CI prints the whole list.
