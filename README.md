@@ -492,7 +492,7 @@ By the medians, hdll's ebufn_2 is 9% to 17% slower than hd's on every delay and 
 
 ## CI
 
-`.ci/run` installs what it uses, runs `make test`, and then characterises the fixed sample named in `.ci/sample.toml` from an empty cache: every cell at every corner whose libraries are committed, the reference cells inv_1 and buf_1 at the left-out sky130hd ff and ss corners, and sky130hdll ebufn_2 at its left-out typical corner tt_025C_1v80. sky130hd ebufn_2 at the twin's conditions and sky130hdll ebufn_2 at ff_100C_1v95 are left out and not characterised in CI. Their unseen-point reports are committed from the full run, and `tests/test_twin.py` runs both ebufn_2 twins at tt. The other cells of ff and ss are not characterised in CI, because einvn_8 alone takes about 500 s of one core at ff and longer at ss; their findings stand in the committed `reports/findings.sky130hd.md` from the full run. The whole characterisation of both kits does not fit the CI budget of 60 minutes on two cores (see Performance). The sample runs the unseen-point check again on ebufn_2 and einvp_1 at sky130hd tt and on sg13g2_ebufn_2 at typ. sg13g2_ebufn_2 at fast and slow is not run again, because its refined enable tables (16 x 18 and 10 x 12 entries) make each corner's check cost about 11 minutes of CI on two cores (the typ step took 895 s, against 215 s for fast without the check). With all three, CI on two cores would take about 3790 s, over its budget of 60 minutes. sky130hdll ebufn_2 is not run again either, because its six unseen-point decks take about 60 s each at tt_025C_1v80 and about 360 s each at ss_n40C_1v44, and neither is sky130hd einvn_8 at tt, whose six decks took 110 s to 252 s each on two cores (section Performance), because with the hdll characterisation and the twin test CI would take about 56 minutes on two cores. A cell of the sample that is not run again takes its verdicts from the committed report `reports/unseen/KIT.CORNER.txt`, and CI fails unless the library just written is the very file that report judged (equal SHA-256).
+`.ci/run` installs what it uses, runs `make test`, and then characterises the fixed sample named in `.ci/sample.toml` from an empty cache: every cell at every corner whose libraries are committed, the reference cells inv_1 and buf_1 at the left-out sky130hd ff and ss corners, and sky130hdll ebufn_2 at its left-out typical corner tt_025C_1v80. sky130hd ebufn_2 at the twin's conditions and sky130hdll ebufn_2 at ff_100C_1v95 are left out and not characterised in CI. Their unseen-point reports are committed from the full run, and `tests/test_twin.py` runs both ebufn_2 twins at tt. The other cells of ff and ss are not characterised in CI, because einvn_8 alone takes about 500 s of one core at ff and longer at ss; their findings stand in the committed `reports/findings.sky130hd.md` from the full run. The whole characterisation of both kits does not fit the CI budget of 60 minutes on two cores (see Performance). The sample runs the unseen-point check again on ebufn_2 and einvp_1 at sky130hd tt and on sg13g2_ebufn_2 at typ. sg13g2_ebufn_2 at fast and slow is not run again, because its refined enable tables (16 x 18 and 10 x 12 entries) make each corner's check cost about 11 minutes of CI on two cores (the typ step took 895 s, against 215 s for fast without the check). With all three, CI on two cores would take about 3790 s, over its budget of 60 minutes. sky130hdll ebufn_2 is not run again either, because its six unseen-point decks take about 60 s each at tt_025C_1v80 and about 360 s each at ss_n40C_1v44, and neither is sky130hd einvn_8 at tt, whose six decks took 110 s to 252 s each on two cores (section Performance), because with the hdll characterisation and the twin test CI took 3529 s on two cores with it (commit 0ad394d), over its budget of 60 minutes. A cell of the sample that is not run again takes its verdicts from the committed report `reports/unseen/KIT.CORNER.txt`, and CI fails unless the library just written is the very file that report judged (equal SHA-256).
 
 CI then checks the pin capacitance of every committed library, and requires every committed library to have a passing line for each of its three-state tables in a committed unseen-point report that judged exactly that file (`imzed check --only evidence`). It runs `signoff run` on the three configurations, which judge the committed libraries and hold the rebuilt sample equal to them, reads the failing Z items with `imzed.signoff_z`, and prints the pending list. Every committed library is in the sample and is rebuilt byte for byte. Last, CI maps `synth/bus_mux.v` with `abc -liberty` onto the libraries of each written sky130hd and SG13G2 corner it built (the hdll release holds ebufn_2 alone, which ABC cannot map onto, and stands in `signoff/pending`), runs `imzed audit` per kit on the written corners with every cell and on the left-out corners with the reference cells, whose rows are "not in library" and are weighed against the typical corner, with the short findings written to `build/reports/written/` and `build/reports/left-out/`, writes the project's SDF of both kits' bus designs on the libraries it built, checks every slot against `report_dcalc` and has OpenSTA read the SG13G2 file back, plays back the timed paths of both kits' bus designs on the libraries it built, and has OpenSTA write and the own reader read OpenSTA's SDF of the sky130hd bus design on the sky130hd tt libraries it built.
 
@@ -519,6 +519,8 @@ The whole Release 1 does not fit the CI budget, so CI runs the sample of `.ci/sa
 The six-pass refinement made sg13g2_ebufn_2's enable tables 10 x 12 to 16 x 18 entries, and its characterisation deck grew from about 31 s to 212 s at typ in CI. On commit e70c7e0, whose sample ran the unseen-point check on sg13g2_ebufn_2 at typ alone, `.ci/run` took 2427 s on a fresh clone with an empty HOME under `taskset -c 0,1`, while other runs used the remaining six cores. Its steps took 96 s for `make test`, 947 s for sky130hd tt, 895 s for SG13G2 typ with the check and 215 s and 207 s for fast and slow without it, and under 60 s for the own checks, both `signoff` runs, the mappings, the audits and the SDF check together.
 
 On commit b3a589a, with inv_1, buf_1 and nand2_1 in the release, the project's SDF and its checks, and the path playback, `.ci/run` took 2785 s on a fresh clone with an empty HOME under `taskset -c 0,1`, while other work used the remaining six cores. Its steps took 151 s for `make test`, 1025 s for sky130hd tt, 877 s for SG13G2 typ with the check and 213 s for fast, 10 s and 17 s for the reference cells at sky130hd ff and ss, 84 s for `signoff run signoff/sky130hd.toml` (78 s of it the path fault, which plays the sky130hd paths twice), under 5 s for the SDF writer, its slot checks and the read-back together, and 37 s and 28 s for the path playback of sky130hd and SG13G2.
+
+On commit ccda691, with the hdll twin, `.ci/run` took 2956 s on a fresh clone with an empty HOME under `taskset -c 2,3`, while a run of commit 0ad394d used cores 0 and 1 and took 3529 s. That earlier commit still ran einvn_8's unseen-point check at sky130hd tt (1082 s for that step against 609 s without it). The steps of the twin added 275 s for `make test` against 151 s before (the twin test runs both twins at tt, about 90 s), 56 s for sky130hdll ebufn_2 at tt_025C_1v80, 255 s at ss_n40C_1v44 (one deck on its refined 13 x 10 disable grid), 5 s for its capacitance check, 3 s for `signoff run signoff/sky130hdll.toml`, and 12 s and 13 s for its two audits. The twin report at all three conditions costs about 555 core-seconds and runs in `make audit` only.
 
 Refinement decks now run one per table and output edge. A deck of a pass of sg13g2_ebufn_2's enable tables took 278 s to 503 s, and one of einvn_8 at ss 260 s to 1334 s, with up to sixteen decks sharing the eight cores.
 
