@@ -1,6 +1,5 @@
 """Characterisation flow."""
 
-import gzip
 import json
 import math
 import re
@@ -11,7 +10,7 @@ from pathlib import Path
 from imzed.arcs import cell_arcs
 from imzed.characterise import TIMED, plan_cell
 from imzed.kits import get_kit, pdk_root
-from imzed.liberty.reader import read_kit
+from imzed.liberty.reader import liberty_text, read_kit
 from imzed.netlist import prepare
 from imzed.run import Pool
 
@@ -218,12 +217,7 @@ def command_setup(arguments, need_grids=True):
 
 
 def kit_cell_names(kit, corner: str) -> set[str]:
-    path = kit.liberty_path(corner)
-    if path.suffix == ".gz":
-        with gzip.open(path, "rt", errors="replace") as stream:
-            text = stream.read()
-    else:
-        text = path.read_text(errors="replace")
+    text = liberty_text(kit.liberty_path(corner), errors="replace")
     return set(re.findall(r"^\s*cell\s*\(\s*\"?([\w]+)\"?\s*\)", text, re.MULTILINE))
 
 

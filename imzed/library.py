@@ -34,7 +34,10 @@ def convention_text(kit_library) -> str:
     edge = (f"Input edge: a straight ramp whose 20-80% time is {derate:g} times the table's\n"
             f"input transition (slew_derate_from_library), and each written transition is the\n"
             f"output's 20-80% time divided by {derate:g}.")
-    return CONVENTION.replace("Input edge: a straight ramp whose 20-80% time is the table's input transition.", edge)
+    plain = "Input edge: a straight ramp whose 20-80% time is the table's input transition."
+    if plain not in CONVENTION:
+        raise ValueError("the convention text has no input edge sentence to restate for the slew derate")
+    return CONVENTION.replace(plain, edge)
 
 
 def cell_model(kit_cell, result: dict) -> CellModel:

@@ -159,18 +159,23 @@ def read_kit(kit: Kit, corner: str, cells: list[str]) -> KitLibrary:
     return read_kit_liberty(kit.liberty_path(corner), [kit.full_name(cell) for cell in cells])
 
 
-def read_kit_liberty(path, cells: list[str]) -> KitLibrary:
+def liberty_text(path, errors: str = "strict") -> str:
+    """The text of a Liberty file, gzipped or not."""
     path = Path(path)
     try:
         if path.suffix == ".gz":
-            with gzip.open(path, "rt") as stream:
-                text = stream.read()
-        else:
-            text = path.read_text()
+            with gzip.open(path, "rt", errors=errors) as stream:
+                return stream.read()
+        return path.read_text(errors=errors)
     except OSError as error:
         raise LibertyError(f"{path}: cannot read Liberty file ({error.strerror or error})") from None
     except (EOFError, UnicodeDecodeError, zlib.error) as error:
         raise LibertyError(f"{path}: cannot read Liberty file ({error})") from None
+
+
+def read_kit_liberty(path, cells: list[str]) -> KitLibrary:
+    path = Path(path)
+    text = liberty_text(path)
 
     # cut header and requested cells
     # The text is cut before parsing because liberty-parser takes about 7 s on the whole sky130 file.
