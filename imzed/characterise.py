@@ -281,6 +281,9 @@ def build_deck(kit, corner, cell, kit_cell, conventions, plan, ports, inputs, ne
                     nodes[other] = f"{tag}_{other.lower()}"
             state_text = ",".join(f"{name}={level}" for name, level in levels.items() if name != pin)
             values = dict(tag=tag, node=f"{tag}_pin", t1=FIRST_EDGE, t2=pin_t2, tend=pin_end, ramp=pin_ramp,
+                          t1half=f"{FIRST_EDGE + pin_ramp * conventions.output_rise:.6g}",
+                          t2half=f"{pin_t2 + pin_ramp * (1 - conventions.output_fall):.6g}",
+                          vrise=f"{vdd * conventions.output_rise:.6g}", vfall=f"{vdd * (1 - conventions.output_fall):.6g}",
                           vdd=vdd, name=tag, ports=port_nodes(ports, kit, cell, nodes), cell=cell, pin=pin,
                           state=state_text or "-")
             lines.append(fill(pincap["source"], **values))
@@ -397,10 +400,24 @@ def collect(plan: Plan, conventions: Conventions, output) -> dict:
     if "pincap" not in by_label:
         return failed_result(plan, "no pin capacitance segment in the output")
 
-    # pin capacitance in library units
+    # pin capacitance in library units, and the range of a three-state output over its off states
     pins = {}
     for pin, edge, value in echo_values(by_label["pincap"], "cap"):
         pins.setdefault(pin, {})[f"{edge}_capacitance"] = float(value) / conventions.cap
+    try:
+        ranges = capacitance_ranges(echo_values(by_label["pincap"], "capstate"), conventions.cap)
+    except CharacteriseError as error:
+        return failed_result(plan, str(error))
+    for pin in plan.three_state_pins:
+        for edge in ("rise", "fall"):
+            largest = pins.get(pin, {}).get(f"{edge}_capacitance")
+            if (pin, edge) not in ranges or largest is None:
+                return failed_result(plan, f"no driver-off capacitance of {pin} {edge}")
+            least, greatest = ranges[(pin, edge)]
+            if not math.isclose(greatest, largest, rel_tol=1e-4):
+                return failed_result(plan, f"{pin} {edge}: the largest state {greatest:.6g} is not the written "
+                                           f"capacitance {largest:.6g}")
+            pins[pin][f"{edge}_capacitance_range"] = [least, largest]
 
     # tables per arc, slowest state per entry
     arcs = []
@@ -415,6 +432,30 @@ def collect(plan: Plan, conventions: Conventions, output) -> dict:
         arcs.append(entry)
     return dict(kit=plan.kit, corner=plan.corner, cell=plan.cell, vdd=conventions.vdd, pins=pins, arcs=arcs,
                 pulls={output: list(pull) for output, pull in plan.pulls.items()}, error=None)
+
+
+def capacitance_ranges(states, cap_unit: float) -> dict:
+    """Least and largest capacitance per pin and edge over the states, in library units.
+
+    The least takes each state's charge up to the output delay threshold as well as over the full swing,
+    because a switched-off driver whose data input turns its stack node on draws most of its charge late
+    in the swing. The largest is the full-swing value, which the load index is built on."""
+    found = {}
+    for words in states:
+        if len(words) != 6:
+            raise CharacteriseError(f"pin capacitance line {' '.join(words)!r} has {len(words)} fields, expected 6")
+        pin, _, *numbers = words
+        try:
+            full_rise, full_fall, half_rise, half_fall = (float(number) / cap_unit for number in numbers)
+        except ValueError:
+            raise CharacteriseError(f"pin capacitance line {' '.join(words)!r} holds a value that is not a number")
+        for edge, full, half in (("rise", full_rise, half_rise), ("fall", full_fall, half_fall)):
+            if not (math.isfinite(full) and math.isfinite(half) and full > 0 and half > 0):
+                raise CharacteriseError(f"{pin} {edge}: capacitance {full:.6g} over the full swing and {half:.6g} "
+                                        f"up to the delay threshold, expected two positive numbers")
+            least, greatest = found.get((pin, edge), (math.inf, 0.0))
+            found[(pin, edge)] = (min(least, full, half), max(greatest, full))
+    return found
 
 
 def arc_tables(plan: Plan, conventions: Conventions, number: int, by_label: dict) -> dict:

@@ -14,6 +14,12 @@ Pin capacitance: charge drawn from an ideal source ramping the pin over the full
 swing (0.1 ns 20-80%) until the node settles, rising and falling separately. Other
 inputs are low; a three-state output is measured with the driver off, and the
 largest value over the data-input states is written.
+Capacitance range of a three-state output: from the least value over the data-input
+states, taking each state's charge over the full swing and its charge up to the
+output delay threshold, to the written largest value. A min analysis sums the least
+values of the switched-off drivers on a net, and a max analysis the largest. A min
+analysis adds the driving pin's own least value too, so it reads the driver's table
+below the load of the run that made it, by at most the width of the range.
 Input edge: a straight ramp whose 20-80% time is the table's input transition.
 Enable arcs: the output is held at the other rail by an ideal switch that opens
 100 ps before the enable edge.
@@ -40,6 +46,10 @@ def convention_text(kit_library) -> str:
     return CONVENTION.replace(plain, edge)
 
 
+def span(values) -> tuple[float, float] | None:
+    return None if values is None else tuple(values)
+
+
 def cell_model(kit_cell, result: dict) -> CellModel:
     pins = []
     for name, pin in kit_cell.pins.items():
@@ -47,6 +57,8 @@ def cell_model(kit_cell, result: dict) -> CellModel:
         pins.append(PinModel(name=name, direction=pin.direction, function=pin.function, three_state=pin.three_state,
                              rise_capacitance=measured.get("rise_capacitance"),
                              fall_capacitance=measured.get("fall_capacitance"),
+                             rise_capacitance_range=span(measured.get("rise_capacitance_range")),
+                             fall_capacitance_range=span(measured.get("fall_capacitance_range")),
                              related_power_pin=pin.related_power_pin, related_ground_pin=pin.related_ground_pin))
     arcs = [ArcModel(output=arc["output"], related_pin=arc["related_pin"], timing_type=arc["timing_type"],
                      timing_sense=arc["timing_sense"], index_1=arc["index_1"], index_2=arc["index_2"],

@@ -258,9 +258,9 @@ def measured(twin: Twin, plan, output) -> Measured:
     capacitance = {}
     for output in plan.three_state_pins:
         found = result["pins"].get(output, {})
-        if set(found) != {"rise_capacitance", "fall_capacitance"}:
+        if not {"rise_capacitance", "fall_capacitance"} <= set(found):
             raise TwinError(f"{plan.deck.name}: no driver-off capacitance of {output}")
-        capacitance[output] = found
+        capacitance[output] = {key: found[key] for key in ("rise_capacitance", "fall_capacitance")}
     return Measured(tables, capacitance, {output: pull[0] for output, pull in result["pulls"].items()})
 
 

@@ -11,6 +11,8 @@ class PinModel:
     three_state: str | None = None
     rise_capacitance: float | None = None
     fall_capacitance: float | None = None
+    rise_capacitance_range: tuple[float, float] | None = None
+    fall_capacitance_range: tuple[float, float] | None = None
     max_transition: float | None = None
     max_capacitance: float | None = None
     related_power_pin: str | None = None

@@ -1,6 +1,7 @@
 """Kit Liberty reader."""
 
 import gzip
+import math
 import re
 import zlib
 from dataclasses import dataclass, field
@@ -67,6 +68,8 @@ class Pin:
     capacitance: float | None = None
     rise_capacitance: float | None = None
     fall_capacitance: float | None = None
+    rise_capacitance_range: tuple[float, float] | None = None
+    fall_capacitance_range: tuple[float, float] | None = None
     max_transition: float | None = None
     max_capacitance: float | None = None
     related_power_pin: str | None = None
@@ -373,6 +376,8 @@ class _Reader:
             setattr(pin, key, self.text(group, key, where))
         for key in ("capacitance", "rise_capacitance", "fall_capacitance", "max_transition", "max_capacitance"):
             setattr(pin, key, self.number(group, key, where))
+        for key in ("rise_capacitance_range", "fall_capacitance_range"):
+            setattr(pin, key, self.capacitance_range(group, key, where))
         for timing_group in group.get_groups("timing"):
             pin.timings.append(self.timing(timing_group, where))
         return pin
@@ -466,6 +471,17 @@ class _Reader:
         if not isinstance(value, float):
             self.fail(f"{where} {key} is {value!r}, not a number")
         return value
+
+    def capacitance_range(self, group: Group, key: str, where: str) -> tuple[float, float] | None:
+        value = self.single(group, key, where)
+        if value is None:
+            return None
+        values = [plain(item) for item in (value if isinstance(value, list) else [value])]
+        if len(values) != 2 or not all(isinstance(item, float) and math.isfinite(item) for item in values):
+            self.fail(f"{where} {key} is {value!r}, not the least and the largest capacitance")
+        if not 0 <= values[0] <= values[1]:
+            self.fail(f"{where} {key} ({values[0]:g}, {values[1]:g}) does not run from a least to a largest value")
+        return values[0], values[1]
 
     def name_of(self, group: Group, what: str) -> str:
         if not group.args:

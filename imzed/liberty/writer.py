@@ -161,6 +161,9 @@ def _pin_lines(pin: PinModel, arcs: list[ArcModel]) -> list[str]:
         body.append(_simple("capacitance", (pin.rise_capacitance + pin.fall_capacitance) / 2))
         body.append(_simple("rise_capacitance", pin.rise_capacitance))
         body.append(_simple("fall_capacitance", pin.fall_capacitance))
+    for key in ("rise_capacitance_range", "fall_capacitance_range"):
+        if getattr(pin, key) is not None:
+            body.append(f"{key} ({', '.join(number(value) for value in getattr(pin, key))});")
     for key in ("max_capacitance", "max_transition", "related_power_pin", "related_ground_pin"):
         if getattr(pin, key) is not None:
             body.append(_simple(key, getattr(pin, key)))
@@ -268,6 +271,17 @@ def _check_cell(kit_lib: KitLibrary, cell: CellModel) -> None:
         for key in ("max_transition", "max_capacitance"):
             if getattr(pin, key) is not None:
                 check_number(getattr(pin, key), f"pin {pin.name} {key}", positive=True)
+        for edge in ("rise", "fall"):
+            span = getattr(pin, f"{edge}_capacitance_range")
+            if span is None:
+                continue
+            if len(span) != 2:
+                fail(f"pin {pin.name} {edge}_capacitance_range has {len(span)} values, expected the least and the largest")
+            for value in span:
+                check_number(value, f"pin {pin.name} {edge}_capacitance_range", positive=True)
+            if span[0] > span[1] or span[1] != getattr(pin, f"{edge}_capacitance"):
+                fail(f"pin {pin.name} {edge}_capacitance_range ({span[0]:g}, {span[1]:g}) must run from its least "
+                     f"value up to {edge}_capacitance {getattr(pin, f'{edge}_capacitance')}")
         for key in ("related_power_pin", "related_ground_pin"):
             related = getattr(pin, key)
             if cell.pg_pins and related is None:
