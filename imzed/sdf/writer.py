@@ -120,10 +120,14 @@ def corner_libraries(kit, corner: str, libs: Path, cells: list[str], left_out: s
     return found
 
 
-def pin_capacitance(cell, pin: str, edge: str) -> float:
+def pin_capacitance(cell, pin: str, edge: str, analysis: str = "max") -> float:
+    """A pin's capacitance of one edge, the least of its range in a min analysis and the largest otherwise."""
     found = cell.pins.get(pin)
     if found is None:
         raise WriterError(f"cell {cell.name} has no pin {pin}")
+    span = getattr(found, f"{edge}_capacitance_range")
+    if span is not None:
+        return float(span[0] if analysis == "min" else span[1])
     value = getattr(found, f"{edge}_capacitance")
     if value is None:
         value = found.capacitance
@@ -135,15 +139,17 @@ def pin_capacitance(cell, pin: str, edge: str) -> float:
     return float(value)
 
 
-def net_loads(design: Design, constraints, libraries: CornerLibraries) -> dict[str, dict[str, float]]:
-    """Load of each net per output edge: every pin on it, each driver's own included, and its set_load."""
+def net_loads(design: Design, constraints, libraries: CornerLibraries,
+              analysis: str = "max") -> dict[str, dict[str, float]]:
+    """Load of each net per output edge in one analysis: every pin on it, each driver's own included, and
+    its set_load."""
     cells = {instance.name: instance for instance in design.instances}
     loads = {}
     for net, pins in design.nets().items():
         for edge in EDGES:
             total = constraints.net_loads.get(net, 0.0) + constraints.port_loads.get(net, 0.0)
             for name, pin in pins:
-                total += pin_capacitance(libraries.cells[cells[name].cell], pin, edge)
+                total += pin_capacitance(libraries.cells[cells[name].cell], pin, edge, analysis)
             loads.setdefault(net, {})[edge] = total
     return loads
 
@@ -185,7 +191,7 @@ def corner_values(design: Design, constraints, libraries: CornerLibraries, analy
     cells takes the least and the greatest slew over its drivers' data and enable arcs. The analysis is
     that of the corner's part unless given."""
     analysis = analysis or ANALYSIS[libraries.part]
-    loads = net_loads(design, constraints, libraries)
+    loads = net_loads(design, constraints, libraries, analysis)
     drivers = {}
     for instance in design.instances:
         cell = libraries.cells[instance.cell]
