@@ -7,7 +7,7 @@ import subprocess
 import sys
 import time
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from imzed.arcs import ArcError, evaluate
@@ -17,6 +17,8 @@ from imzed.kits import KitError, get_kit
 from imzed.liberty.reader import LibertyError, read_kit_liberty
 from imzed.measure import RunError
 from imzed.run import Deck, Pool
+from imzed.sdf.model import annotate
+from imzed.sdf.reader import Iopath, SdfError, read
 
 # the specification's bound per timed path
 BOUND_PCT = 10.0
@@ -43,9 +45,18 @@ OPERATING_POINT = tuple(re.compile(pattern) for pattern in (
 # share of the supply within which the bus must sit at the rail it leaves, before the edge
 SETTLED = 0.1
 
+# the two playbacks of a bus path: the switched-off drivers' data at the level of the rail the bus leaves,
+# then at the level of the rail it goes to
+LEAVES, GOES, SIDE = "leaves", "goes", "side"
+OUTPUT_SLOTS = {"rise": "01", "fall": "10"}
+ENABLE_SLOTS = {"rise": "Z1", "fall": "Z0"}
+
 ARRIVAL = re.compile(r"^path (\S+) arrival (\S+)(?: bus (\S+) own_slew (\S+) merged_slew (\S+) stage_sum (\S+))?$")
 SOURCE = re.compile(r"^v1 (\S+) 0 pwl\(\n((?:\+.*\n)+)", re.M)
 INCLUDE = re.compile(r'^\.include "([^"]+)"\n', re.M)
+GATE = re.compile(r"^\* Gate (\S+) (\S+) -> ([^\s,]+)", re.M)
+TITLE = re.compile(r"^\* (?:Enable path|Path) from .* to (\S+) ([v^])(?:,.*)?$", re.M)
+TIE = re.compile(r"^v\w* (\S+)/([^/\s]+) 0 (\S+)$", re.M | re.I)
 
 
 class PathError(Exception):
@@ -85,6 +96,17 @@ class Driver:
     gate: EnableGate | None = None
 
 
+@dataclass(frozen=True)
+class Stage:
+    instance: str
+    source: str
+    sink: str
+    slot: str
+
+    def __str__(self) -> str:
+        return f"{self.instance} {self.source}->{self.sink} {self.slot}"
+
+
 @dataclass
 class Played:
     path: TimedPath
@@ -96,6 +118,12 @@ class Played:
     delay: float | None = None
     stages: dict = field(default_factory=dict)
     failure: str | None = None
+    goes_delay: float | None = None
+    levels: dict = field(default_factory=dict)
+    early: float | None = None
+    late: float | None = None
+    sdf_stages: list = field(default_factory=list)
+    window_failure: str | None = None
 
     @property
     def error(self) -> float | None:
@@ -106,6 +134,42 @@ class Played:
     @property
     def passed(self) -> bool:
         return self.failure is None and self.error is not None and abs(self.error) <= BOUND_PCT / 100
+
+    @property
+    def playbacks(self) -> dict[str, float | None]:
+        if self.path.driver:
+            return {LEAVES: self.delay, GOES: self.goes_delay}
+        return {SIDE: self.delay}
+
+    @property
+    def faster(self) -> float | None:
+        values = list(self.playbacks.values())
+        return None if None in values else min(values)
+
+    @property
+    def slower(self) -> float | None:
+        values = list(self.playbacks.values())
+        return None if None in values else max(values)
+
+    @property
+    def early_error(self) -> float | None:
+        if self.faster is None or not self.early:
+            return None
+        return (self.faster - self.early) / self.early
+
+    @property
+    def late_error(self) -> float | None:
+        if self.slower is None or not self.late:
+            return None
+        return (self.slower - self.late) / self.late
+
+    @property
+    def inside(self) -> bool:
+        """The faster playback at most the bound below the SDF's early sum, the slower at most the bound above
+        its late sum."""
+        if self.failure or self.window_failure or self.early_error is None or self.late_error is None:
+            return False
+        return self.early_error >= -BOUND_PCT / 100 and self.late_error <= BOUND_PCT / 100
 
 
 # the path list
@@ -337,6 +401,21 @@ def gate_lines(kit, sections: dict, driver: Driver, node: str, ramp: str, netlis
                       fill(sections["source"], name=f"play_{gate.instance}", node=source, value=ramp), *supplies])
 
 
+def off_levels(path: TimedPath, drivers: dict) -> dict[str, list[tuple[Driver, int]]]:
+    """The data level of each other driver of a bus path's net, switched off, in each of its two playbacks."""
+    driver = drivers[path.driver]
+    others = [other for other in drivers.values() if other.instance != driver.instance and other.net == driver.net]
+    if not others:
+        raise PathError(f"{path.name}: {driver.instance} drives net {driver.net} alone, so the design has no bus")
+    leaves = 0 if path.bus == "rise" else 1
+    return {LEAVES: [(other, leaves ^ int(other.inverting)) for other in others],
+            GOES: [(other, (1 - leaves) ^ int(other.inverting)) for other in others]}
+
+
+def levels_text(levels: list[tuple[Driver, int]]) -> str:
+    return " ".join(f"{other.instance}/{other.data}={level}" for other, level in levels)
+
+
 def complete(text: str, kit, corner: str, path: TimedPath, drivers: dict, netlists: dict, constraints,
              design) -> str:
     """The deck of write_path_spice made whole: models and netlists inline, loads, drivers and measures."""
@@ -366,7 +445,7 @@ def complete(text: str, kit, corner: str, path: TimedPath, drivers: dict, netlis
         text = retie(text, pin, f"{vdd * level:g}")
     node, edge, middle, full = input_ramp(text)
     start = middle - full / 2
-    extra = [fill(sections["supply"], vdd=f"{vdd:g}")]
+    extra, alters = [fill(sections["supply"], vdd=f"{vdd:g}")], []
 
     # drive the path's own driver, its enable or its data
     if path.driver:
@@ -396,21 +475,23 @@ def complete(text: str, kit, corner: str, path: TimedPath, drivers: dict, netlis
         else:
             text = retie(text, enable_node, f"{vdd * driver.on:g}")
 
-        # switch the other drivers of the net off, each data input at the level that would drive the rail
-        # the bus leaves, the state of the largest driver-off charge, which the Liberty pin capacitance takes
-        others = [other for other in drivers.values() if other.instance != driver.instance and other.net == driver.net]
-        if not others:
-            raise PathError(f"{path.name}: {driver.instance} drives net {driver.net} alone, so the design has no bus")
-        leaves = 0 if path.bus == "rise" else 1
-        for other in others:
+        # Switch the other drivers of the net off, each data input on a source of its own. The first run sets
+        # it at the level that would drive the rail the bus leaves, the state of the largest driver-off charge,
+        # which the Liberty pin capacitance takes, and the second run at the level of the rail the bus goes to.
+        levels = off_levels(path, drivers)
+        for (other, leaving), (_, going) in zip(levels[LEAVES], levels[GOES]):
             cell, ports = subckt_ports(netlists[other.cell])
-            pins = {other.data: leaves ^ int(other.inverting), other.enable: 1 - other.on}
+            data = f"play_{other.instance}/{other.data}"
+            extra.append(fill(sections["source"], name=f"play_data_{other.instance}", node=data,
+                              value=f"{vdd * leaving:g}"))
+            alters.append(fill(sections["alter"], name=f"play_data_{other.instance}", value=f"{vdd * going:g}"))
+            pins = {other.data: data, other.enable: "0" if other.on else "play_vdd"}
             nodes = []
             for port in ports:
                 if port == other.output:
                     nodes.append(bus)
                 elif port in pins:
-                    nodes.append("play_vdd" if pins[port] else "0")
+                    nodes.append(pins[port])
                 elif kit.power.get(port) in ("vdd", "gnd"):
                     nodes.append("play_vdd" if kit.power[port] == "vdd" else "0")
                 else:
@@ -430,8 +511,12 @@ def complete(text: str, kit, corner: str, path: TimedPath, drivers: dict, netlis
     if path.driver:
         measures = fill(sections["bus_measures"], trigger=trigger, bus=bus, threshold=threshold, bus_edge=path.bus,
                         output=output, output_edge=output_edge, start=f"{max(start, 1e-12):.6g}")
-    extra.append(fill(sections["control"], step=STEP, stop=f"{middle + SETTLE:.6g}", trigger=trigger, output=output,
-                      threshold=threshold, output_edge=output_edge, bus_measures=measures))
+    runs = [fill(sections["run"], label=label, step=STEP, stop=f"{middle + SETTLE:.6g}", trigger=trigger,
+                 output=output, threshold=threshold, output_edge=output_edge, bus_measures=measures)
+            for label in ((LEAVES, GOES) if path.driver else (SIDE,))]
+    if path.driver:
+        runs.insert(1, "\n".join(alters))
+    extra.append(fill(sections["control"], runs="\n".join(runs)))
 
     # name the enable path in the deck's title
     if path.enable:
@@ -446,6 +531,113 @@ def complete(text: str, kit, corner: str, path: TimedPath, drivers: dict, netlis
     if len(ends) != 1:
         raise PathError(f"{path.name}: the deck has {len(ends)} .end lines, expected one")
     return text[:ends[0].start()] + "\n".join(extra) + "\n" + text[ends[0].start():]
+
+
+# the window of the per-corner SDF
+
+def deck_ties(text: str, vdd: float) -> dict[str, dict[str, int]]:
+    """The level of every pin that a source of the completed deck ties to 0 or VDD, per instance."""
+    ties: dict[str, dict[str, int]] = {}
+    for instance, pin, value in TIE.findall(text):
+        try:
+            volts = float(value)
+        except ValueError:
+            continue
+        levels = [level for level in (0, 1) if abs(volts - vdd * level) <= 1e-6]
+        if not levels:
+            raise PathError(f"the deck ties {instance}/{pin} to {value} V, neither 0 nor {vdd:g} V")
+        ties.setdefault(instance, {})[pin] = levels[0]
+    return ties
+
+
+def deck_output_edge(text: str, output: str) -> str:
+    title = TITLE.search(text)
+    if not title or title[1] != output:
+        raise PathError(f"the deck's title names no edge of the design's output {output}")
+    return {"^": "rise", "v": "fall"}[title[2]]
+
+
+def sdf_stages(text: str, path: TimedPath, drivers: dict, receiver: str, design) -> list[Stage]:
+    """The IOPATH slots that a completed deck's path takes, read from its gates."""
+    output = design_output(design)
+    edge = deck_output_edge(text, output)
+    instances = {instance.name: instance for instance in design.instances}
+    driver = drivers[path.driver] if path.driver else None
+    stages = []
+    for instance, source, sink in GATE.findall(text):
+        if driver and instance == driver.instance:
+            if not path.enable:
+                stages.append(Stage(instance, source, sink, OUTPUT_SLOTS[path.bus]))
+                continue
+            # the gate before the enable drives it to its on level
+            if driver.gate:
+                gate = driver.gate
+                gate_edge = "rise" if driver.on else "fall"
+                stages.append(Stage(gate.instance, gate.input, gate.output, OUTPUT_SLOTS[gate_edge]))
+            stages.append(Stage(instance, driver.enable, driver.output, ENABLE_SLOTS[path.bus]))
+        elif driver and path.enable and driver.gate and instance == driver.gate.instance:
+            continue
+        elif instance in instances and instances[instance].pins.get(sink) == output:
+            if driver and f"{instance}/{source}" != receiver:
+                raise PathError(f"{path.name}: the deck reaches {output} from {instance}/{source}, not from the "
+                                f"receiver {receiver}")
+            stages.append(Stage(instance, source, sink, OUTPUT_SLOTS[edge]))
+        else:
+            raise PathError(f"{path.name}: gate {instance} of the deck is neither the path's driver, the gate "
+                            f"before its enable nor the gate that drives {output}")
+
+    # check that the stages run from the driver to the output
+    reaches = bool(stages) and instances.get(stages[-1].instance) is not None and \
+        instances[stages[-1].instance].pins.get(stages[-1].sink) == output
+    if not reaches or (driver and driver.instance not in {stage.instance for stage in stages}):
+        raise PathError(f"{path.name}: the deck's gates {GATE.findall(text)} do not run from "
+                        f"{path.driver or 'a side input'} to {output}")
+    return stages
+
+
+def stage_parts(sdf, stages: list[Stage], ties: dict) -> list[tuple[float, float]]:
+    """The early and late part of each stage's slot, in ps, with every COND chosen at the deck's ties."""
+    wanted = {(stage.instance, stage.source, stage.sink) for stage in stages}
+    cells = []
+    for cell in sdf.cells:
+        blocks = [replace(block, entries=[entry for entry in block.entries if isinstance(entry, Iopath) and
+                                          (cell.instance, entry.source.text, entry.sink.name) in wanted])
+                  for block in cell.delays]
+        if any(block.entries for block in blocks):
+            cells.append(replace(cell, delays=blocks, pulses=[], checks=[], environment=[], labels=[]))
+    try:
+        annotation = annotate(replace(sdf, cells=cells), {cell.instance: ties.get(cell.instance, {}) for cell in cells})
+    except SdfError as error:
+        raise PathError(f"{sdf.source}:{error}") from None
+
+    parts = []
+    for stage in stages:
+        slots = annotation.iopaths.get((stage.instance, stage.source, stage.sink))
+        if slots is None:
+            raise PathError(f"{sdf.source} has no IOPATH {stage.source} {stage.sink} of {stage.instance}")
+        triple = slots.get(stage.slot)
+        if triple is None:
+            raise PathError(f"{sdf.source} gives no {stage.slot} slot of {stage.instance} IOPATH {stage.source} "
+                            f"{stage.sink}")
+        if triple.min is None or triple.max is None:
+            raise PathError(f"{sdf.source}: the {'early' if triple.min is None else 'late'} part of {stage} is empty")
+        parts.append((triple.min, triple.max))
+    return parts
+
+
+def judge_window(item: Played, text: str, sdf, drivers: dict, receiver: str, design, vdd: float) -> None:
+    """Add the early and late sums of the SDF along the played path to the item, in ns."""
+    try:
+        stages = sdf_stages(text, item.path, drivers, receiver, design)
+        ties = deck_ties(text, vdd)
+        parts = stage_parts(sdf, stages, ties)
+    except PathError as error:
+        item.window_failure = str(error)
+        return
+    item.sdf_stages = [(stage, ties.get(stage.instance, {}), early, late)
+                       for stage, (early, late) in zip(stages, parts)]
+    item.early = sum(early for early, _ in parts) / 1000
+    item.late = sum(late for _, late in parts) / 1000
 
 
 # the run
@@ -469,12 +661,54 @@ def characterised_netlists(kit, cells, folder: Path) -> dict[str, Path]:
     return netlists
 
 
-def play(kit, corner: str, libs: Path, out: Path, jobs: int | None = None, progress=print) -> list[Played]:
-    """Every listed path of a kit's bus design at one corner, played in ngspice and timed by OpenSTA."""
+def measured_run(output: dict, label: str, path: TimedPath, vdd: float) -> tuple[float | None, dict, str | None]:
+    """The delay in ns and the stage values of one run of a deck, or why it has none."""
+    runs = [segment for segment in output["segments"] if segment["label"] == label]
+    if len(runs) != 1:
+        return None, {}, f"the deck's output has {len(runs)} runs labelled {label}, expected one"
+    values, failed = runs[0]["values"], runs[0]["failed"]
+    if "delay" not in values:
+        return None, {}, f"no delay measured ({failed.get('delay', 'no measure line')})"
+    stages = {name: values[name] for name in ("stage1", "stage2", "before") if name in values}
+
+    # the bus must start at the rail it leaves
+    if path.driver:
+        rail = vdd if path.bus == "fall" else 0.0
+        before = stages.get("before")
+        if before is None or abs(before - rail) > SETTLED * vdd:
+            return values["delay"] * 1e9, stages, (f"the bus sits at {before} V before the edge, not within "
+                                                    f"{SETTLED * vdd:g} V of {rail:g} V")
+    return values["delay"] * 1e9, stages, None
+
+
+def corner_sdf(kit, corner: str, libs: Path, out: Path):
+    """The per-corner SDF of the bus design that imzed sdf write leaves in OUT, or why it cannot be read."""
+    from imzed.sdf.command import corner_sdf_path
+
+    path = corner_sdf_path(kit, corner, Path(out))
+    if not path.is_file():
+        return None, (f"no SDF file {path}, which python3 -m imzed sdf write --kit {kit.name} --libs {libs} "
+                      f"--out {out} writes")
+    try:
+        return read(path), None
+    except SdfError as error:
+        return None, f"{path}:{error}"
+    except OSError as error:
+        return None, f"cannot read {path}: {error.strerror}"
+
+
+def play(kit, corner: str, libs: Path, out: Path, jobs: int | None = None, progress=print,
+         names: list[str] | None = None) -> list[Played]:
+    """The listed paths of a kit's bus design at one corner, every one unless names are given, played in
+    ngspice, timed by OpenSTA and set in the window of the per-corner SDF."""
     from imzed.sdf.command import design_of
 
     design, constraints, netlist, sdc = design_of(kit)
     receiver, paths = read_paths(ROOT / PATHS[kit.name])
+    unknown = sorted(set(names or ()) - {path.name for path in paths})
+    if unknown:
+        raise PathError(f"{PATHS[kit.name]} lists no path {', '.join(unknown)}")
+    chosen = [path for path in paths if not names or path.name in names]
     folder = Path(out) / "paths" / f"{kit.name}.{corner}"
     folder.mkdir(parents=True, exist_ok=True)
     corner_libs = Path(libs) / kit.name / corner
@@ -488,6 +722,7 @@ def play(kit, corner: str, libs: Path, out: Path, jobs: int | None = None, progr
     for path in paths:
         if path.driver and path.driver not in drivers:
             raise PathError(f"path {path.name} names {path.driver}, not a three-state driver of the design")
+    vdd = kit.corner(corner).vdd
 
     # write the stubs and the model file beside the characterised netlists
     netlists = characterised_netlists(kit, cells, Path(out) / "extracted")
@@ -497,15 +732,19 @@ def play(kit, corner: str, libs: Path, out: Path, jobs: int | None = None, progr
     models.write_text("\n".join(kit.model_lines(corner)) + "\n")
     env = design_env(kit, corner_libs, netlist, sdc)
 
-    # time every path in OpenSTA
-    progress(f"{kit.name} {corner}: timing {len(paths)} paths in OpenSTA on {corner_libs}")
-    timed = arrivals(env, paths, receiver, drivers, folder, design_output(design))
+    # time the paths in OpenSTA
+    progress(f"{kit.name} {corner}: timing {len(chosen)} paths in OpenSTA on {corner_libs}")
+    timed = arrivals(env, chosen, receiver, drivers, folder, design_output(design))
     played = []
-    for path in paths:
+    for path in chosen:
         arrival, bus_arrival, own, merged, stage_sum = timed[path.name]
         played.append(Played(path, arrival, stage_sum if path.driver else arrival, bus_arrival, own, merged))
 
-    # write the decks, one OpenSTA per path, and complete them
+    # read the per-corner SDF
+    sdf, sdf_failure = corner_sdf(kit, corner, Path(libs), Path(out))
+    progress(f"{kit.name} {corner}: {sdf_failure or f'window from {sdf.source}'}")
+
+    # write the decks, one OpenSTA per path, complete them and sum their stages in the SDF
     raws, decks = {}, []
     for item in played:
         base = base_path(item.path, paths)
@@ -516,33 +755,32 @@ def play(kit, corner: str, libs: Path, out: Path, jobs: int | None = None, progr
         except (PathError, CharacteriseError) as error:
             item.failure = str(error)
             continue
+        if item.path.driver:
+            item.levels = {label: levels_text(levels) for label, levels in off_levels(item.path, drivers).items()}
+        if sdf_failure:
+            item.window_failure = sdf_failure
+        else:
+            judge_window(item, text, sdf, drivers, receiver, design, vdd)
         (folder / f"{item.path.name}.sp").write_text(text)
         decks.append((item, Deck(f"{kit.name}/{corner}/path/{item.path.name}", text, kit.spiceinit_lines(),
                                  dict(kit.env), OPERATING_POINT)))
 
-    # play them back
-    progress(f"{kit.name} {corner}: playing {len(decks)} decks in ngspice")
+    # play them back, a bus path at both data levels of the switched-off drivers
+    runs = sum(2 if item.path.driver else 1 for item, _ in decks)
+    progress(f"{kit.name} {corner}: playing {len(decks)} decks in ngspice, {runs} runs")
     pool = Pool(root=folder, jobs=jobs)
     outputs = pool.run([deck for _, deck in decks])
     for (item, _), output in zip(decks, outputs):
         if isinstance(output, RunError):
             item.failure = f"ngspice: {output}"
             continue
-        values = output["segments"][-1]["values"]
-        failed = output["segments"][-1]["failed"]
-        if "delay" not in values:
-            item.failure = f"no delay measured ({failed.get('delay', 'no measure line')})"
-            continue
-        item.delay = values["delay"] * 1e9
-        item.stages = {name: values[name] for name in ("stage1", "stage2", "before") if name in values}
-
-        # the bus must start at the rail it leaves
+        item.delay, item.stages, item.failure = measured_run(output, LEAVES if item.path.driver else SIDE,
+                                                             item.path, vdd)
         if item.path.driver:
-            vdd = kit.corner(corner).vdd
-            rail = vdd if item.path.bus == "fall" else 0.0
-            before = item.stages.get("before")
-            if before is None or abs(before - rail) > SETTLED * vdd:
-                item.failure = f"the bus sits at {before} V before the edge, not within {SETTLED * vdd:g} V of {rail:g} V"
+            item.goes_delay, _, failure = measured_run(output, GOES, item.path, vdd)
+            if failure:
+                failure = f"at the data level of the rail the bus goes to, {failure}"
+                item.window_failure = f"{item.window_failure}; {failure}" if item.window_failure else failure
     return played
 
 
@@ -550,11 +788,45 @@ def number(value: float | None, digits: int = 4) -> str:
     return "-" if value is None else f"{value:.{digits}f}"
 
 
+def share(error: float | None) -> str:
+    """An error's share of the bound, toward the limit it is judged against."""
+    return "-" if error is None else f"{max(error, 0.0) / (BOUND_PCT / 100):.2f}"
+
+
+def window_line(kit, corner: str, item: Played) -> str:
+    verdict = "pass" if item.inside else "FAIL"
+    text = f"{verdict:5} {kit.name} {corner} {item.path.name} window: ngspice "
+    if item.path.driver:
+        text += (f"{number(item.delay)} with the off drivers' data at the rail the bus leaves "
+                 f"({item.levels.get(LEAVES, '-')}), {number(item.goes_delay)} at the rail it goes to "
+                 f"({item.levels.get(GOES, '-')})")
+    else:
+        text += number(item.delay)
+    text += f"; SDF early {number(item.early)}, late {number(item.late)}"
+    if item.early_error is not None:
+        text += (f"; faster {100 * item.early_error:+.2f}% against early ({share(-item.early_error)} of the bound), "
+                 f"slower {100 * item.late_error:+.2f}% against late ({share(item.late_error)} of the bound)")
+    if item.sdf_stages:
+        stages = []
+        for stage, ties, early, late in item.sdf_stages:
+            tied = " ".join(f"{pin}={level}" for pin, level in sorted(ties.items()) if pin not in kit.power)
+            stages.append(f"{stage}{' at ' + tied if tied else ''} ({early:.3f}::{late:.3f})")
+        text += f"; stages in ps {', '.join(stages)}"
+    failures = [failure for failure in (item.failure, item.window_failure) if failure]
+    if failures:
+        text += f"; {'; '.join(failures)}"
+    return text
+
+
 def report_lines(kit, corner: str, played: list[Played]) -> list[str]:
     lines = [f"{kit.name} {corner}: ngspice delay from the input's 50% to y's 50% against the path's stages added "
              f"up, with the stage after the bus at the path driver's own slew; bound {BOUND_PCT:g}% per path. "
              f"OpenSTA's arrival takes the bus's worst slew over every driver and is given for information. "
-             f"Times in ns."]
+             f"Times in ns.",
+             f"{kit.name} {corner}: window of the per-corner SDF, its early and late parts added up along each "
+             f"path; the faster playback must lie at most {BOUND_PCT:g}% below the early sum and the slower at most "
+             f"{BOUND_PCT:g}% above the late sum. A bus path is played with the switched-off drivers' data at "
+             f"the level of the rail the bus leaves and again at the rail it goes to."]
     for item in played:
         verdict = "pass" if item.passed else "FAIL"
         text = (f"{verdict:5} {kit.name} {corner} {item.path.name}: ngspice {number(item.delay)}, stage sum "
@@ -570,9 +842,12 @@ def report_lines(kit, corner: str, played: list[Played]) -> list[str]:
             text += f"; bus at {item.stages['before']:.3f} V before the edge"
         if item.failure:
             text += f"; {item.failure}"
-        lines.append(text)
-    failed = [item for item in played if not item.passed]
-    lines.append(f"{kit.name} {corner}: {len(played)} paths, {len(failed)} failed")
+        lines += [text, window_line(kit, corner, item)]
+    summed = [item for item in played if not item.passed]
+    outside = [item for item in played if not item.inside]
+    failed = [item for item in played if not item.passed or not item.inside]
+    lines.append(f"{kit.name} {corner}: {len(played)} paths, {len(failed)} failed ({len(summed)} against the stage "
+                 f"sum, {len(outside)} against the SDF window)")
     return lines
 
 
@@ -588,6 +863,8 @@ def main(argv=None) -> int:
     parser.add_argument("--libs", default="lib", help="folder of KIT/CORNER/CELL.lib (default: lib)")
     parser.add_argument("--out", default="build")
     parser.add_argument("--jobs", type=int)
+    parser.add_argument("--path", action="append", metavar="NAME",
+                        help="play only this path of the list, repeated for several (default: every path)")
     arguments = parser.parse_args(argv)
     start = time.perf_counter()
     lines, status = [], 0
@@ -596,12 +873,13 @@ def main(argv=None) -> int:
         corners = arguments.corner or written_corners(kit)
         for corner in corners:
             kit.corner(corner)
-            played = play(kit, corner, Path(arguments.libs), Path(arguments.out), arguments.jobs)
+            played = play(kit, corner, Path(arguments.libs), Path(arguments.out), arguments.jobs,
+                          names=arguments.path)
             corner_lines = report_lines(kit, corner, played)
             for line in corner_lines:
                 print(line, flush=True)
             lines += corner_lines
-            if not played or any(not item.passed for item in played):
+            if not played or any(not item.passed or not item.inside for item in played):
                 status = 1
     except (PathError, KitError, UsageError, LibertyError, CharacteriseError, RunError) as error:
         print(f"FAIL  {error}")

@@ -9,9 +9,11 @@ import pytest
 from imzed.interp import interpolate
 from imzed.kits import get_kit
 from imzed.liberty.reader import read_kit_liberty
-from imzed.paths import (BOUND_PCT, PATHS, Driver, EnableGate, PathError, Played, TimedPath, bus_drivers,
-                         characterised_netlists, complete, play, read_paths, retie)
+from imzed.paths import (BOUND_PCT, GOES, LEAVES, PATHS, Driver, EnableGate, PathError, Played, Stage, TimedPath,
+                         bus_drivers, characterised_netlists, complete, corner_sdf, deck_ties, judge_window, main,
+                         measured_run, off_levels, play, read_paths, retie, sdf_stages)
 from imzed.sdf.design import Design, Instance, read_constraints, read_netlist
+from imzed.sdf.reader import parse
 from imzed.sdf.writer import DESIGNS, TOP
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -183,14 +185,16 @@ def test_data_deck_completed(tmp_path):
     assert ".include" not in text and ".tran 1e-13" not in text and ".print" not in text
     assert "v1 driver0/TE_B 0 0\n" in text and "v1 pick/A1 0 1.8\n" in text
     # einvp_1 off (TE low), its data input high so that, enabled, it would hold the bus low
-    assert "Xplay_driver1 play_vdd 0 0 0 play_vdd play_vdd driver0/Z sky130_fd_sc_hd__einvp_1" in text
+    assert "Xplay_driver1 play_driver1/A 0 0 0 play_vdd play_vdd driver0/Z sky130_fd_sc_hd__einvp_1" in text
+    assert "Vplay_data_driver1 play_driver1/A 0 1.8\n" in text
     assert "Cplay_bus driver0/Z 0 1e-14" in text and "Cplay_output y 0 5e-15" in text
     assert "meas tran delay trig v(d0) val=0.9 fall=1 targ v(y) val=0.9 rise=1" in text
 
 
 def test_other_drivers_tied_for_the_other_bus_edge(tmp_path):
     text = completed(tmp_path, TimedPath("d0", "-from d0", "driver0", "fall"))
-    assert "Xplay_driver1 0 0 0 0 play_vdd play_vdd driver0/Z sky130_fd_sc_hd__einvp_1" in text
+    assert "Xplay_driver1 play_driver1/A 0 0 0 play_vdd play_vdd driver0/Z sky130_fd_sc_hd__einvp_1" in text
+    assert "Vplay_data_driver1 play_driver1/A 0 0\n" in text
 
 
 def test_enable_deck_built_on_the_data_deck(tmp_path):
@@ -256,6 +260,71 @@ def test_design_without_one_output_fails(tmp_path):
         print(error.value)
 
 
+# the second data level of the switched-off drivers
+
+# RAW with driver1 (einvp_1) on the path, so that the switched-off driver is the non-inverting ebufn_2
+RAW_D1 = (RAW.replace("driver0/", "driver1/").replace("xdriver0", "xdriver1").replace("TE_B", "TE")
+          .replace("sky130_fd_sc_hd__ebufn_2", "sky130_fd_sc_hd__einvp_1").replace("d0", "d1"))
+
+
+def test_off_levels_of_the_design():
+    design, _, cells = design_cells(SKY130, "tt")
+    drivers = bus_drivers(design, cells)
+    for bus, leaves, goes in (("rise", "driver0/A=0 driver2/A=1", "driver0/A=1 driver2/A=0"),
+                              ("fall", "driver0/A=1 driver2/A=0", "driver0/A=0 driver2/A=1")):
+        levels = off_levels(TimedPath("d1", "-from d1", "driver1", bus), drivers)
+        found = {label: " ".join(f"{other.instance}/{other.data}={level}" for other, level in levels[label])
+                 for label in (LEAVES, GOES)}
+        print(bus, found)
+        assert found == {LEAVES: leaves, GOES: goes}
+
+
+def control_lines(text):
+    return [line for line in text[text.index(".control"):text.index(".endc")].splitlines() if line]
+
+
+def test_second_level_deck_with_an_inverting_driver_off(tmp_path):
+    # einvp_1 switched off beside a rising bus rests with its data high and goes low in the second run
+    text = completed(tmp_path, TimedPath("d0", "-from d0", "driver0", "rise"))
+    lines = control_lines(text)
+    print("\n".join(lines))
+    assert "Vplay_data_driver1 play_driver1/A 0 1.8\n" in text
+    assert lines[0] == ".control" and lines[1] == "echo IMZED segment leaves"
+    alter = lines.index("alter Vplay_data_driver1 dc = 0")
+    assert lines[alter + 1] == "echo IMZED segment goes"
+    # both runs are the same transient with the same measures
+    first, second = lines[2:alter], lines[alter + 2:]
+    assert first == second and first[0].startswith("tran 1p ") and len(first) == 5
+
+    text = completed(tmp_path, TimedPath("d0", "-from d0", "driver0", "fall"))
+    assert "Vplay_data_driver1 play_driver1/A 0 0\n" in text and "alter Vplay_data_driver1 dc = 1.8\n" in text
+
+
+def test_second_level_deck_with_a_non_inverting_driver_off(tmp_path):
+    # ebufn_2 switched off beside a rising bus rests with its data low and goes high in the second run
+    text = completed(tmp_path, TimedPath("d1", "-from d1", "driver1", "rise"), raw=RAW_D1)
+    print(text[text.index("Vplay_vdd"):])
+    assert "Xplay_driver0 play_driver0/A play_vdd 0 0 play_vdd play_vdd driver1/Z sky130_fd_sc_hd__ebufn_2" in text
+    assert "Vplay_data_driver0 play_driver0/A 0 0\n" in text and "alter Vplay_data_driver0 dc = 1.8\n" in text
+    text = completed(tmp_path, TimedPath("d1", "-from d1", "driver1", "fall"), raw=RAW_D1)
+    assert "Vplay_data_driver0 play_driver0/A 0 1.8\n" in text and "alter Vplay_data_driver0 dc = 0\n" in text
+
+
+def test_enable_deck_plays_both_levels(tmp_path):
+    text = completed(tmp_path, TimedPath("oe0_z0", "-rise_from oe0", "driver0", "fall", enable=True), GATED)
+    lines = control_lines(text)
+    assert lines.count("echo IMZED segment leaves") == 1 and lines.count("echo IMZED segment goes") == 1
+    assert "Vplay_data_driver1 play_driver1/A 0 0\n" in text and "alter Vplay_data_driver1 dc = 1.8" in lines
+
+
+def test_side_path_deck_plays_once(tmp_path):
+    text = completed(tmp_path, TimedPath("s", "-from d0"))
+    lines = control_lines(text)
+    print("\n".join(lines))
+    assert lines[1] == "echo IMZED segment side" and "alter" not in text and "Vplay_data" not in text
+    assert sum(line.startswith("tran ") for line in lines) == 1
+
+
 # the characterised netlists
 
 def test_characterised_netlists_are_taken(tmp_path):
@@ -308,6 +377,258 @@ def test_failure_or_missing_value_fails():
     assert not Played(TimedPath("p", "-from a"), stage_sum=100.0, delay=100.0, failure="no deck").passed
 
 
+# the window of the per-corner SDF
+
+def windowed(leaves, goes, early, late, **fields):
+    return Played(TimedPath("p", "-from a", "driver0", "rise"), delay=leaves, goes_delay=goes, early=early, late=late,
+                  **fields)
+
+
+@pytest.mark.parametrize("leaves, goes, inside", [
+    # the faster just inside and just past 10% below the early sum, in both orders
+    (90.01, 105.0, True), (89.99, 105.0, False), (105.0, 90.01, True), (105.0, 89.99, False),
+    # the slower just inside and just past 10% above the late sum, in both orders
+    (100.0, 131.99, True), (100.0, 132.01, False), (131.99, 100.0, True), (132.01, 100.0, False),
+])
+def test_window_just_inside_and_past(leaves, goes, inside):
+    item = windowed(leaves, goes, 100.0, 120.0)
+    print(leaves, goes, item.early_error, item.late_error)
+    assert item.inside == inside
+
+
+def test_playbacks_between_early_and_late_are_inside():
+    item = windowed(105.0, 115.0, 100.0, 120.0)
+    assert item.inside and item.early_error > 0 and item.late_error < 0
+
+
+@pytest.mark.parametrize("playbacks, early, late, inside", [
+    # only the faster against early fails; the slower set against early would pass
+    ((88.0, 104.0), 100.0, 105.0, False),
+    # only the slower against late fails; the faster set against late would pass
+    ((96.0, 118.0), 95.0, 105.0, False),
+    ((92.0, 112.0), 100.0, 105.0, True),
+])
+def test_faster_and_slower_in_both_orders(playbacks, early, late, inside):
+    low, high = playbacks
+    for leaves, goes in ((low, high), (high, low)):
+        item = windowed(leaves, goes, early, late)
+        print(leaves, goes, item.faster, item.slower, item.early_error, item.late_error)
+        assert (item.faster, item.slower) == (low, high)
+        assert item.early_error == pytest.approx((low - early) / early)
+        assert item.late_error == pytest.approx((high - late) / late)
+        assert item.inside == inside
+
+
+def test_side_path_window_from_its_one_playback():
+    side = TimedPath("s", "-from s")
+    assert Played(side, delay=90.01, early=100.0, late=100.0).inside
+    assert not Played(side, delay=89.99, early=100.0, late=100.0).inside
+    assert not Played(side, delay=110.01, early=100.0, late=100.0).inside
+
+
+def test_missing_playback_or_sum_fails_the_window():
+    assert not windowed(100.0, None, 100.0, 100.0).inside
+    assert not windowed(None, 100.0, 100.0, 100.0).inside
+    assert not windowed(100.0, 100.0, None, 100.0).inside
+    assert not windowed(100.0, 100.0, 100.0, None).inside
+    assert not windowed(100.0, 100.0, 100.0, 100.0, window_failure="no SDF file").inside
+    assert not windowed(100.0, 100.0, 100.0, 100.0, failure="the bus sits at 0.9 V before the edge").inside
+
+
+def ngspice_output(**runs):
+    return {"segments": [{"label": "start", "values": {}, "failed": {}, "echoes": []}] +
+            [{"label": label, "values": values, "failed": {}, "echoes": []} for label, values in runs.items()]}
+
+
+def test_each_run_read_by_its_label():
+    path = TimedPath("d0", "-from d0", "driver0", "rise")
+    output = ngspice_output(leaves={"delay": 5e-10, "before": 0.01}, goes={"delay": 4e-10, "before": 0.02})
+    assert measured_run(output, LEAVES, path, 1.8)[::2] == (0.5, None)
+    assert measured_run(output, GOES, path, 1.8)[::2] == (0.4, None)
+
+
+@pytest.mark.parametrize("output, message", [
+    (ngspice_output(leaves={"delay": 5e-10, "before": 0.0}), "0 runs labelled goes"),
+    (ngspice_output(leaves={"delay": 5e-10, "before": 0.0}, goes={"before": 0.0}), "no delay measured"),
+    # the bus must still sit within 10% of VDD of the rail it leaves
+    (ngspice_output(leaves={"delay": 5e-10, "before": 0.0}, goes={"delay": 4e-10, "before": 0.181}),
+     "the bus sits at 0.181 V before the edge"),
+])
+def test_second_run_that_is_missing_or_unsettled_fails(output, message):
+    path = TimedPath("d0", "-from d0", "driver0", "rise")
+    delay, _, failure = measured_run(output, GOES, path, 1.8)
+    print(delay, failure)
+    assert message in failure
+
+
+# RAW with the gate lines and the side sources of write_path_spice
+PLAYED_RAW = (RAW.replace("xdriver0 ", "* Gate driver0 A -> Z\nxdriver0 ")
+              .replace("v1 pick/A1 0 0.000\n", "* Gate pick A0 -> Y\nv1 pick/A1 0 0.000\nv2 pick/S 0 0.000\n"))
+
+SDF = """(DELAYFILE
+  (SDFVERSION "3.0")
+  (DESIGN "bus")
+  (DIVIDER /)
+  (TIMESCALE 1ps)
+  (CELL
+    (CELLTYPE "sky130_fd_sc_hd__inv_1")
+    (INSTANCE en0)
+    (DELAY
+      (ABSOLUTE
+        (IOPATH A Y (40.5::41.5) (20.25::22.75))
+      )
+    )
+  )
+  (CELL
+    (CELLTYPE "sky130_fd_sc_hd__ebufn_2")
+    (INSTANCE driver0)
+    (DELAY
+      (ABSOLUTE
+        (IOPATH A Z (300.0::350.0) (200.0::260.0))
+        (IOPATH TE_B Z () () (290.0::295.0) (310.0::330.0) (230.0::240.0) (180.0::196.0))
+      )
+    )
+  )
+  (CELL
+    (CELLTYPE "sky130_fd_sc_hd__mux2i_1")
+    (INSTANCE pick)
+    (DELAY
+      (ABSOLUTE
+        (CONDELSE (IOPATH A0 Y (160.0::250.0) (80.0::180.0)))
+        (COND A1 == 1'b0 && S == 1'b0 (IOPATH A0 Y (130.0::220.0) (81.0::181.0)))
+        (COND A1 == 1'b1 && S == 1'b0 (IOPATH A0 Y (161.0::251.0) (71.0::151.0)))
+        (IOPATH S Y (203.5::216.25) (88.0::156.0))
+      )
+    )
+  )
+)
+"""
+
+
+def judged(tmp_path, path, sdf=SDF, drivers=DRIVERS, raw=PLAYED_RAW):
+    design, constraints, _ = design_cells(SKY130, "tt")
+    text = complete(raw, SKY130, "tt", path, drivers, netlists(tmp_path), constraints, design)
+    item = Played(path)
+    judge_window(item, text, parse(sdf, "made-up.sdf"), drivers, "pick/A0", design, 1.8)
+    print(item.early, item.late, item.sdf_stages, item.window_failure)
+    return item
+
+
+def stages_of(tmp_path, path, drivers=DRIVERS, raw=PLAYED_RAW):
+    design, constraints, _ = design_cells(SKY130, "tt")
+    text = complete(raw, SKY130, "tt", path, drivers, netlists(tmp_path), constraints, design)
+    return sdf_stages(text, path, drivers, "pick/A0", design)
+
+
+def test_slot_per_bus_edge(tmp_path):
+    # the deck's title gives y's edge, the path's bus edge the driver's
+    assert stages_of(tmp_path, TimedPath("d0", "-from d0", "driver0", "rise")) == [
+        Stage("driver0", "A", "Z", "01"), Stage("pick", "A0", "Y", "01")]
+    assert stages_of(tmp_path, TimedPath("d0", "-from d0", "driver0", "fall"),
+                     raw=PLAYED_RAW.replace("to y ^", "to y v")) == [
+        Stage("driver0", "A", "Z", "10"), Stage("pick", "A0", "Y", "10")]
+
+
+def test_slot_of_an_enable_path(tmp_path):
+    # straight from a port, and through en0, whose output falls to enable the active-low TE_B
+    assert stages_of(tmp_path, TimedPath("oe0_z1", "-fall_from oe2_n", "driver0", "rise", enable=True)) == [
+        Stage("driver0", "TE_B", "Z", "Z1"), Stage("pick", "A0", "Y", "01")]
+    assert stages_of(tmp_path, TimedPath("oe0_z0", "-rise_from oe0", "driver0", "fall", enable=True), GATED) == [
+        Stage("en0", "A", "Y", "10"), Stage("driver0", "TE_B", "Z", "Z0"), Stage("pick", "A0", "Y", "01")]
+
+
+def test_slot_of_a_side_path():
+    design, _, _ = design_cells(SKY130, "tt")
+    text = "* Path from s v to y ^\n* Gate pick S -> Y\n"
+    assert sdf_stages(text, TimedPath("s", "-from s"), DRIVERS, "pick/A0", design) == [Stage("pick", "S", "Y", "01")]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* Path from d0 v to y ^\n* Gate driver0 A -> Z\n* Gate en0 A -> Y\n* Gate pick A0 -> Y\n", "gate en0"),
+    ("* Path from d0 v to y ^\n* Gate driver0 A -> Z\n* Gate pick A1 -> Y\n", "not from the receiver pick/A0"),
+    ("* Path from d0 v to y ^\n* Gate pick A0 -> Y\n", "do not run from driver0"),
+    ("* Path from d0 v to y ^\n* Gate driver0 A -> Z\n", "do not run from driver0"),
+    ("* Path from d0 v to pick/Y ^\n* Gate driver0 A -> Z\n* Gate pick A0 -> Y\n", "title names no edge"),
+])
+def test_deck_whose_gates_are_not_the_path_fails(text, message):
+    design, _, _ = design_cells(SKY130, "tt")
+    with pytest.raises(PathError, match=message) as error:
+        sdf_stages(text, TimedPath("d0", "-from d0", "driver0", "rise"), DRIVERS, "pick/A0", design)
+    print(error.value)
+
+
+@pytest.mark.parametrize("ties, early, late", [
+    # A1 low and S low, as write_path_spice ties them: the first COND
+    ({}, 130.0, 220.0),
+    ({"pick/A1": 1}, 161.0, 251.0),
+    # S high: no COND holds, so CONDELSE
+    ({"pick/A1": 1, "pick/S": 1}, 160.0, 250.0),
+])
+def test_cond_chosen_from_the_tied_levels(tmp_path, ties, early, late):
+    item = judged(tmp_path, TimedPath("d0", "-from d0", "driver0", "rise", ties=ties))
+    assert item.window_failure is None
+    assert item.sdf_stages[1][2:] == (early, late)
+    assert item.early == pytest.approx((300.0 + early) / 1000) and item.late == pytest.approx((350.0 + late) / 1000)
+
+
+def test_sums_of_an_enable_path_by_hand(tmp_path):
+    # oe0 rising through en0 (A to Y falling, 10), driver0 TE_B to Z falling (Z0, the sixth delval), then
+    # pick A0 to Y rising (01) at A1 = 1 and S = 0
+    item = judged(tmp_path, TimedPath("oe0_z0", "-rise_from oe0", "driver0", "fall", enable=True,
+                                      ties={"pick/A1": 1}), drivers=GATED)
+    early = 20.25 + 180.0 + 161.0
+    late = 22.75 + 196.0 + 251.0
+    print(f"by hand {early} and {late} ps")
+    assert item.window_failure is None
+    assert item.early == pytest.approx(0.36125) and item.early == pytest.approx(early / 1000)
+    assert item.late == pytest.approx(0.46975) and item.late == pytest.approx(late / 1000)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("(IOPATH A Z (300.0::350.0) (200.0::260.0))", ""), "no IOPATH A Z of driver0"),
+    (lambda text: text.replace("(COND A1 == 1'b0 && S == 1'b0 (IOPATH A0 Y (130.0::220.0)",
+                               "(COND A1 == 1'b0 && S == 1'b0 (IOPATH A0 Y (::220.0)"),
+     "the early part of pick A0->Y 01 is empty"),
+    (lambda text: text.replace("(300.0::350.0)", "(300.0::)"), "the late part of driver0 A->Z 01 is empty"),
+    (lambda text: text.replace("(IOPATH A Z (300.0::350.0) (200.0::260.0))", "(IOPATH A Z () (200.0::260.0))"),
+     "no 01 slot of driver0"),
+    (lambda text: text.replace("A1 == 1'b0 && S == 1'b0", "A1 == 1'b0 && B == 1'b0"), "COND needs the level of pin B"),
+])
+def test_sdf_without_the_path_fails(tmp_path, change, message):
+    item = judged(tmp_path, TimedPath("d0", "-from d0", "driver0", "rise"), sdf=change(SDF))
+    assert message in item.window_failure and item.early is None
+    assert not windowed(100.0, 100.0, item.early, item.late, window_failure=item.window_failure).inside
+
+
+def test_missing_or_garbled_sdf_file_fails(tmp_path):
+    sdf, failure = corner_sdf(SKY130, "tt", Path("lib"), tmp_path)
+    print(failure)
+    assert sdf is None and failure == (f"no SDF file {tmp_path}/sdf/bus.sky130hd.tt.sdf, which python3 -m imzed sdf "
+                                       f"write --kit sky130hd --libs lib --out {tmp_path} writes")
+    (tmp_path / "sdf").mkdir()
+    (tmp_path / "sdf" / "bus.sky130hd.tt.sdf").write_text(SDF[:SDF.index("(CELL")])
+    sdf, failure = corner_sdf(SKY130, "tt", Path("lib"), tmp_path)
+    print(failure)
+    assert sdf is None and failure.startswith(f"{tmp_path}/sdf/bus.sky130hd.tt.sdf:")
+    (tmp_path / "sdf" / "bus.sky130hd.tt.sdf").write_text(SDF)
+    sdf, failure = corner_sdf(SKY130, "tt", Path("lib"), tmp_path)
+    assert failure is None and len(sdf.cells) == 3
+
+
+def test_side_pin_tied_off_the_rails_fails():
+    assert deck_ties("v1 pick/A1 0 1.800\nv2 pick/S 0 0.000\n", 1.8) == {"pick": {"A1": 1, "S": 0}}
+    with pytest.raises(PathError, match="ties pick/S to 0.9 V") as error:
+        deck_ties("v1 pick/A1 0 1.800\nv2 pick/S 0 0.9\n", 1.8)
+    print(error.value)
+
+
+def test_unknown_path_name_fails(tmp_path, capsys):
+    with pytest.raises(PathError, match="lists no path d9_y_rise"):
+        play(SKY130, "tt", ROOT / "lib", tmp_path, names=["d0_y_rise", "d9_y_rise"])
+    assert main(["--kit", "sky130hd", "--out", str(tmp_path), "--path", "d9_y_rise"]) == 1
+    assert "FAIL  designs/bus/paths_sky130hd.toml lists no path d9_y_rise" in capsys.readouterr().out
+
+
 # the stage sum by hand, and the playback in OpenSTA and ngspice
 
 def table_value(table, slew, load):
@@ -329,11 +650,16 @@ def sg13g2_netlists(out):
 
 @pytest.mark.tools
 def test_sg13g2_typ_paths_and_one_stage_sum_by_hand(tmp_path):
+    from types import SimpleNamespace
+    from imzed.sdf.command import write_command
     sg13g2_netlists(tmp_path)
+    assert write_command(SimpleNamespace(kit="ihp-sg13g2", libs=str(ROOT / "lib"), out=str(tmp_path))) == 0
     played = {item.path.name: item for item in play(SG13G2, "typ", ROOT / "lib", tmp_path)}
     for item in played.values():
-        print(item.path.name, item.delay, item.stage_sum, item.error, item.failure)
+        print(item.path.name, item.delay, item.goes_delay, item.stage_sum, item.error, item.early, item.late,
+              item.failure, item.window_failure)
     assert all(item.passed for item in played.values())
+    assert all(item.inside for item in played.values())
 
     # d0 falling at 0.1 ns to y falling: driver0 A to Z rising, then pick A1 to Y falling at driver0's own slew
     _, _, cells = design_cells(SG13G2, "typ")

@@ -18,10 +18,15 @@ Splay_hold ${bus} ${rail} play_hold 0 play_hold
 C${name} ${node} 0 ${value}
 *@ control
 .control
+${runs}
+.endc
+*@ run
+echo IMZED segment ${label}
 tran ${step} ${stop}
 meas tran delay ${trigger} targ v(${output}) val=${threshold} ${output_edge}=1
 ${bus_measures}
-.endc
+*@ alter
+alter V${name} dc = ${value}
 *@ bus_measures
 meas tran stage1 ${trigger} targ v(${bus}) val=${threshold} ${bus_edge}=1
 meas tran stage2 trig v(${bus}) val=${threshold} ${bus_edge}=1 targ v(${output}) val=${threshold} ${output_edge}=1
