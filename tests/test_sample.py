@@ -40,10 +40,10 @@ def test_sample_covers_the_plan_and_matches_rebuilt_entries():
         assert all(mine[corner].written == (corner in written) for corner in mine)
 
         # a left-out corner other than the typical one builds the reference cells alone, for the
-        # audit's corner judgement
+        # audit's corner judgement, and they have no three-state output to check at unseen points
         for corner in set(mine) - written - {typical}:
             assert set(mine[corner].cells) == set(kit.reference_names())
-            assert mine[corner].run_unseen == ()
+            assert set(mine[corner].run_unseen) <= set(kit.reference_names())
 
         # a corner left out stands on the pending list
         name = Path(CONFIGURATIONS[kit_name]).stem
@@ -93,4 +93,5 @@ def test_lines_say_written_or_left_out(capsys):
     assert all(len(fields) == 5 for fields in lines.values())
     assert lines[("sky130hd", "tt")][4] == "written"
     assert lines[("sky130hd", "ff")][4] == "left-out"
-    assert lines[("sky130hd", "ff")][3] == "-"
+    assert lines[("sky130hd", "ff")][3] == "sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__buf_1"
+    assert lines[("ihp-sg13g2", "fast")][3] == "-"
