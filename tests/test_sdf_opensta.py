@@ -20,7 +20,7 @@ LIBS = ROOT / "lib" / "sky130hd" / "tt"
 REPORT = (FIXTURES / "opensta_report_dcalc.txt").read_text()
 SDF = (FIXTURES / "opensta_bus.sdf").read_text()
 
-DRIVER0_ENABLE = "(IOPATH TE_B Z (0.323216::0.323216) (0.195387::0.195387))"
+DRIVER0_ENABLE = "(IOPATH TE_B Z (0.205456::0.323216) (0.160136::0.195387))"
 PICK_A0 = "(IOPATH A0 Y (0.148226::0.249043) (0.051786::0.180411))"
 PICK_A0_LOW = "(IOPATH A0 Y (0.119227::0.218930) (0.051786::0.180411)))"
 PICK_S_FIRST = "(IOPATH S Y (0.203587::0.203587) (0.088295::0.088295))"
@@ -54,7 +54,7 @@ def test_report_fixture_parses():
     enable = edges[("driver0", "TE_B", "tristate enable", "")]
     disable = edges[("driver0", "TE_B", "tristate disable", "")]
     assert enable.delays["max"] == pytest.approx({"Z1": 323.216, "Z0": 195.387})
-    assert disable.delays["min"] == pytest.approx({"0Z": 297.510, "1Z": 238.553})
+    assert disable.delays["min"] == pytest.approx({"0Z": 214.206, "1Z": 163.662})
     default = edges[("pick", "A0", "combinational", "")]
     assert default.delays["min"]["^"] == pytest.approx(148.226)
     assert default.delays["max"]["^"] == pytest.approx(249.043)
@@ -162,7 +162,7 @@ def test_disable_slots_are_absent(libraries):
 
 def test_planted_disagreement_is_reported(libraries):
     print("comparing an SDF whose driver0 enable rise max is 10 ps late")
-    text = planted(DRIVER0_ENABLE, DRIVER0_ENABLE.replace("(0.323216::0.323216)", "(0.323216::0.333216)"))
+    text = planted(DRIVER0_ENABLE, DRIVER0_ENABLE.replace("(0.205456::0.323216)", "(0.205456::0.333216)"))
     comparison = compare(text, REPORT, libraries)
     for row in comparison.disagreements:
         print(f"{row.source} {row.instance} {row.from_pin}->{row.to_pin} {row.slot} {row.differences()}")
@@ -175,11 +175,11 @@ def test_planted_disagreement_is_reported(libraries):
     assert any(line.startswith("DISAGREE") and "driver0 IOPATH TE_B Z" in line for line in report_lines(comparison))
 
 
-@pytest.mark.parametrize("value, agrees", [("0.323217", True), ("0.323218", False), ("0.323215", True),
-                                           ("0.323214", False)])
+@pytest.mark.parametrize("value, agrees", [("0.205457", True), ("0.205458", False), ("0.205455", True),
+                                           ("0.205454", False)])
 def test_one_unit_agrees_and_two_do_not(libraries, value, agrees):
-    print(f"comparing driver0 enable rise min {value} with report_dcalc's 0.323216, tolerance 0.001 ps")
-    text = planted(DRIVER0_ENABLE, DRIVER0_ENABLE.replace("(0.323216::0.323216)", f"({value}::0.323216)"))
+    print(f"comparing driver0 enable rise min {value} with report_dcalc's 0.205456, tolerance 0.001 ps")
+    text = planted(DRIVER0_ENABLE, DRIVER0_ENABLE.replace("(0.205456::0.323216)", f"({value}::0.323216)"))
     comparison = compare(text, REPORT, libraries)
     assert comparison.ok is agrees
     assert bool(disagreeing(comparison)) is not agrees
@@ -187,7 +187,7 @@ def test_one_unit_agrees_and_two_do_not(libraries, value, agrees):
 
 def test_fewer_digits_widen_the_tolerance(libraries):
     print("comparing an SDF with one value printed to 4 decimals")
-    text = planted(DRIVER0_ENABLE, DRIVER0_ENABLE.replace("(0.323216::0.323216)", "(0.3232::0.323216)"))
+    text = planted(DRIVER0_ENABLE, DRIVER0_ENABLE.replace("(0.205456::0.323216)", "(0.2055::0.323216)"))
     comparison = compare(text, REPORT, libraries)
     print(f"tolerance {comparison.tolerance_ps} ps")
     assert comparison.sdf_digits == 4
@@ -224,9 +224,9 @@ def test_replaced_entry_is_compared_as_written(libraries):
 def test_worst_difference_in_both_orders(libraries, order):
     print(f"planting 5 ps and 20 ps differences with the {order} in the file")
     first, last = ("0.343216", "0.053998") if order == "larger first" else ("0.328216", "0.073993")
-    text = planted(DRIVER0_ENABLE, DRIVER0_ENABLE.replace("(0.323216::0.323216)", f"(0.323216::{first})"))
-    text = planted("(IOPATH A Z (0.106997::0.106997) (0.053993::0.053993))",
-                   f"(IOPATH A Z (0.106997::0.106997) (0.053993::{last}))", text)
+    text = planted(DRIVER0_ENABLE, DRIVER0_ENABLE.replace("(0.205456::0.323216)", f"(0.205456::{first})"))
+    text = planted("(IOPATH A Z (0.074614::0.106997) (0.038738::0.053993))",
+                   f"(IOPATH A Z (0.074614::0.106997) (0.038738::{last}))", text)
     comparison = compare(text, REPORT, libraries)
     worst = comparison.worst
     print(f"worst {worst.worst} ps on {worst.instance} {worst.from_pin} {worst.slot}")
@@ -248,8 +248,8 @@ def test_typical_is_the_midpoint(libraries, typical, agrees):
 
 def test_empty_delval_disagrees(libraries):
     print("comparing an SDF that leaves the rise of driver0 A to Z empty")
-    text = planted("(IOPATH A Z (0.385483::0.385483) (0.260476::0.260476))",
-                   "(IOPATH A Z () (0.260476::0.260476))")
+    text = planted("(IOPATH A Z (0.266167::0.385483) (0.224816::0.260476))",
+                   "(IOPATH A Z () (0.224816::0.260476))")
     comparison = compare(text, REPORT, libraries)
     assert ("entry", "driver0", "A", "01") in disagreeing(comparison)
     assert not comparison.ok
@@ -257,7 +257,7 @@ def test_empty_delval_disagrees(libraries):
 
 def test_missing_iopath_fails(libraries):
     print("comparing an SDF without the enable IOPATH of driver2")
-    text = planted("    (IOPATH TE_B Z (0.119479::0.119479) (0.181384::0.181384))\n", "")
+    text = planted("    (IOPATH TE_B Z (0.089281::0.119479) (0.166916::0.181384))\n", "")
     comparison = compare(text, REPORT, libraries)
     print(comparison.failures)
     assert "driver2 TE_B->Z tristate enable: arc not written to the SDF" in comparison.failures
@@ -266,8 +266,8 @@ def test_missing_iopath_fails(libraries):
 
 def test_extra_iopath_fails(libraries):
     print("comparing an SDF with an IOPATH that OpenSTA has no arc for")
-    text = planted("    (IOPATH A Z (0.106997::0.106997) (0.053993::0.053993))\n",
-                   "    (IOPATH A Z (0.106997::0.106997) (0.053993::0.053993))\n"
+    text = planted("    (IOPATH A Z (0.074614::0.106997) (0.038738::0.053993))\n",
+                   "    (IOPATH A Z (0.074614::0.106997) (0.038738::0.053993))\n"
                    "    (IOPATH TE_B A (0.1::0.1))\n")
     comparison = compare(text, REPORT, libraries)
     assert any("IOPATH TE_B A of driver2 has no arc" in failure for failure in comparison.failures)

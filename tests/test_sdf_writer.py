@@ -9,12 +9,13 @@ from pathlib import Path
 import pytest
 
 from imzed.kits import get_kit
-from imzed.sdf.design import DesignError, read_constraints, read_netlist
+from imzed.interp import interpolate
+from imzed.liberty.reader import Cell, Pin
+from imzed.sdf.design import Constraints, Design, DesignError, Instance, read_constraints, read_netlist
 from imzed.sdf.opensta import Report, ReportEdge
 from imzed.sdf.slots import SlotError, least_bus_slews
-from imzed.interp import interpolate
-from imzed.sdf.design import Instance
-from imzed.sdf.writer import DESIGNS, TOP, corner_libraries, instance_delays, write
+from imzed.sdf.writer import (DESIGNS, TOP, CornerLibraries, WriterError, corner_libraries, instance_delays,
+                              net_loads, pin_capacitance, write, write_corner)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "sdf"
@@ -65,6 +66,42 @@ def test_one_slot_by_hand():
     assert slots["10"][1] == pytest.approx(142.751, abs=1e-3)
 
 
+def test_one_sky130_bus_slot_by_hand_with_capacitance_ranges():
+    # driver1 (einvp_1) A to Z rising in bus.sky130hd.tt.sdf, from lib/sky130hd/tt: A falls at the SDC's
+    # 0.1 ns, and the bus holds the Z pins of ebufn_2, einvp_1 and einvn_8, mux2i_1's A0 and 0.01 pF of set_load
+    ranges = {"sky130_fd_sc_hd__ebufn_2": (0.00218729, 0.00522277),
+              "sky130_fd_sc_hd__einvp_1": (0.00159106, 0.00287909),
+              "sky130_fd_sc_hd__einvn_8": (0.00758801, 0.0182987)}
+    a0 = 0.00242531
+    libraries = corner_libraries(SKY130, "tt", ROOT / "lib", sorted(ranges) + ["sky130_fd_sc_hd__mux2i_1"], None)
+    for cell, span in ranges.items():
+        assert libraries.cells[cell].pins["Z"].rise_capacitance_range == span
+    assert libraries.cells["sky130_fd_sc_hd__mux2i_1"].pins["A0"].rise_capacitance == a0
+
+    # add the least of each range early and the largest late
+    loads = {"early": sum(least for least, _ in ranges.values()) + a0 + 0.01,
+             "late": sum(largest for _, largest in ranges.values()) + a0 + 0.01}
+
+    # cell_rise of A to Z between slews 0.0531329 and 0.122474, and between the loads around each sum
+    s = (0.1 - 0.0531329) / (0.122474 - 0.0531329)
+    cells = {"early": ((0.0162803, 0.0351533), (0.2678364, 0.5555254), (0.2943462, 0.5829358)),
+             "late": ((0.0351533, 0.0788399), (0.5555254, 1.217407), (0.5829358, 1.2458))}
+    by_hand = {}
+    for part, ((low, high), (first, second), (third, fourth)) in cells.items():
+        t = (loads[part] - low) / (high - low)
+        by_hand[part] = ((1 - s) * (1 - t) * first + (1 - s) * t * second + s * (1 - t) * third
+                         + s * t * fourth) * 1000
+    found, constraints = design(SKY130)
+    slot = slots_of(write_corner(SKY130, found, constraints, ROOT / "lib", "tt", "test"), "driver1", "A", "Z")["01"]
+    print(f"loads {loads} pF, by hand {by_hand} ps, written {slot}")
+    assert slot[0] == pytest.approx(by_hand["early"], abs=1e-3)
+    assert slot[2] == pytest.approx(by_hand["late"], abs=1e-3)
+
+    # report_dcalc gave -min 0.400495 ns at 0.023792 pF and -max 0.629750 ns at 0.038826 pF
+    assert loads["early"] == pytest.approx(0.023792, abs=5e-7) and loads["late"] == pytest.approx(0.038826, abs=5e-7)
+    assert slot[0] == pytest.approx(400.495, abs=1e-3) and slot[2] == pytest.approx(629.750, abs=1e-3)
+
+
 def test_enable_path_slots_come_from_their_own_arcs():
     # report_dcalc -max at typ: enable Z1 125.336, Z0 127.319; disable 0Z 125.835, 1Z 75.168
     slots = slots_of(written(), "driver1", "TE_B", "Z")
@@ -90,6 +127,75 @@ def test_written_file_has_six_delvals_on_enable_paths_and_one_timescale():
     assert "(IOPATH TE_B Z () () (" in text
     assert text.count("(IOPATH A Z (") == 3
     assert "(CONDELSE (IOPATH B1 Y" in text and text.count("(COND A1 == 1'b") == 3
+
+
+# pin capacitance ranges
+
+def bus_pin(name, rise, fall, rise_range=None, fall_range=None, direction="output", three_state="E"):
+    return Pin(name, direction, three_state=three_state, rise_capacitance=rise, fall_capacitance=fall,
+               rise_capacitance_range=rise_range, fall_capacitance_range=fall_range)
+
+
+def range_bus(first, second, reverse=False):
+    """Two three-state drivers with their own ranges and a gate input with plain capacitances on one bus."""
+    cells = {
+        "t0": Cell("t0", None, {"Z": bus_pin("Z", first[0][1], first[1][1], *first)}, {}, None),
+        "t1": Cell("t1", None, {"Z": bus_pin("Z", second[0][1], second[1][1], *second)}, {}, None),
+        "c": Cell("c", None, {"A": bus_pin("A", 0.0025, 0.0021, direction="input", three_state=None),
+                              "Y": Pin("Y", "output")}, {}, None)}
+    instances = [Instance("d0", "t0", {"Z": "bus"}), Instance("d1", "t1", {"Z": "bus"}),
+                 Instance("u1", "c", {"A": "bus", "Y": "y"})]
+    if reverse:
+        instances.reverse()
+    libraries = CornerLibraries("tt", "typ", 1.8, 25.0, cells=cells)
+    return Design("bus", [], ["y"], ["bus"], instances), libraries
+
+
+# ranges (least, largest) in pF of rise and fall; the first pin has the lower least and the higher largest
+WIDE = ((0.0010, 0.0040), (0.0008, 0.0036))
+NARROW = ((0.0020, 0.0030), (0.0018, 0.0027))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("first, second", [(WIDE, NARROW), (NARROW, WIDE)])
+def test_bus_load_takes_least_in_min_and_largest_in_max(first, second, reverse):
+    found, libraries = range_bus(first, second, reverse)
+    constraints = Constraints(net_loads={"bus": 0.01}, port_loads={"y": 0.005})
+    loads = {analysis: net_loads(found, constraints, libraries, analysis) for analysis in ("min", "max")}
+    print(loads)
+
+    # sum the pins by hand: the gate input gives its plain capacitance in both analyses
+    expected = {"min": {"rise": 0.0010 + 0.0020 + 0.0025 + 0.01, "fall": 0.0008 + 0.0018 + 0.0021 + 0.01},
+                "max": {"rise": 0.0040 + 0.0030 + 0.0025 + 0.01, "fall": 0.0036 + 0.0027 + 0.0021 + 0.01}}
+    for analysis in ("min", "max"):
+        assert loads[analysis]["bus"] == pytest.approx(expected[analysis], abs=1e-15)
+        assert loads[analysis]["y"] == pytest.approx({"rise": 0.005, "fall": 0.005}, abs=1e-15)
+
+
+def test_pins_without_a_range_are_read_as_before():
+    edge_capacitances = Cell("t", None, {"Z": bus_pin("Z", 0.0052, 0.0048)}, {}, None)
+    plain = Cell("c", None, {"A": Pin("A", "input", capacitance=0.0017), "Y": Pin("Y", "output")}, {}, None)
+    for analysis in ("min", "max"):
+        assert pin_capacitance(edge_capacitances, "Z", "rise", analysis) == 0.0052
+        assert pin_capacitance(edge_capacitances, "Z", "fall", analysis) == 0.0048
+        assert pin_capacitance(plain, "A", "rise", analysis) == 0.0017
+        assert pin_capacitance(plain, "A", "fall", analysis) == 0.0017
+        assert pin_capacitance(plain, "Y", "rise", analysis) == 0.0
+
+
+def test_range_of_one_edge_leaves_the_other_edge_plain():
+    cell = Cell("t", None, {"Z": bus_pin("Z", 0.0052, 0.0048, rise_range=(0.0021, 0.0052))}, {}, None)
+    assert pin_capacitance(cell, "Z", "rise", "min") == 0.0021
+    assert pin_capacitance(cell, "Z", "rise", "max") == 0.0052
+    assert pin_capacitance(cell, "Z", "fall", "min") == pin_capacitance(cell, "Z", "fall", "max") == 0.0048
+
+
+@pytest.mark.parametrize("pin, message", [("B", "has no pin B"), ("A", "pin A has no capacitance")])
+def test_pin_without_capacitance_fails(pin, message):
+    cell = Cell("c", None, {"A": Pin("A", "input"), "Y": Pin("Y", "output")}, {}, None)
+    for analysis in ("min", "max"):
+        with pytest.raises(WriterError, match=message):
+            pin_capacitance(cell, pin, "rise", analysis)
 
 
 # three-state arcs at unequal enable slews
@@ -300,23 +406,100 @@ def test_sky130_per_corner_early_and_late_swapped_fail(tmp_path):
         and any(" late: " in line for line in failed)
 
 
+def failed_lines(stdout: str) -> list[str]:
+    return [line for line in stdout.splitlines() if line.startswith(("FAIL", "FAILED"))]
+
+
+# Each edited copy must fail for its own edit alone, so every other slot part of it must still agree with
+# report_dcalc on the committed libraries.
 @pytest.mark.tools
-@pytest.mark.parametrize("case, word", [
-    ("sky130hd.bus.no_s_y.sdf", "pick S->Y combinational: no IOPATH of the SDF gives this arc"),
-    ("sky130hd.bus.no_cond_a0.sdf", "pick A0->Y combinational when !A1*!S: no IOPATH of the SDF gives this arc"),
-    ("sky130hd.bus.einvp_1_z_emptied.sdf", "driver1 TE->Z tristate enable Z1: slot Z1 is empty in the SDF"),
+@pytest.mark.parametrize("case, reasons", [
+    ("sky130hd.bus.no_s_y.sdf", ["pick S->Y combinational: no IOPATH of the SDF gives this arc"]),
+    ("sky130hd.bus.no_cond_a0.sdf", ["pick A0->Y combinational when !A1*!S: no IOPATH of the SDF gives this arc"]),
+    ("sky130hd.bus.einvp_1_z_emptied.sdf",
+     [f"driver1 TE->Z tristate enable {slot}: slot {slot} is empty in the SDF, and no pending row "
+      f"imzed:sdf:empty:sky130hd/driver1/TE-Z/{slot} lists it" for slot in ("Z0", "Z1")]),
 ])
-def test_edited_sky130_files_fail(case, word):
-    done = imzed("sdf", "slots", str(CASES / case), "--kit", "sky130hd")
-    assert done.returncode == 1 and word in done.stdout
+def test_edited_sky130_files_fail(tmp_path, case, reasons):
+    done = imzed("sdf", "slots", str(CASES / case), "--kit", "sky130hd", "--out", str(tmp_path))
+    assert done.returncode == 1
+    assert failed_lines(done.stdout) == [f"FAIL    {reason}" for reason in reasons]
+    assert f"96 slot parts, 0 failed, 64 empty and listed, 0 triples not ordered min <= typ <= max, " \
+           f"{len(reasons)} other failures" in done.stdout
 
 
 @pytest.mark.tools
 def test_added_interconnect_fails_slots_and_readback(tmp_path):
     case = str(CASES / "ihp-sg13g2.bus.interconnect.sdf")
-    for action in ("slots", "readback"):
-        done = imzed("sdf", action, case, "--kit", "ihp-sg13g2", "--out", str(tmp_path))
-        assert done.returncode == 1 and "INTERCONNECT entry, the writer writes IOPATH only" in done.stdout
+    reason = "FAIL    SDF line 26: INTERCONNECT entry, the writer writes IOPATH only"
+    done = imzed("sdf", "slots", case, "--kit", "ihp-sg13g2", "--out", str(tmp_path))
+    assert done.returncode == 1 and failed_lines(done.stdout) == [reason]
+    assert "96 slot parts, 0 failed, 0 empty and listed, 0 triples not ordered min <= typ <= max, " \
+           "1 other failures" in done.stdout
+    done = imzed("sdf", "readback", case, "--kit", "ihp-sg13g2", "--out", str(tmp_path))
+    assert done.returncode == 1 and failed_lines(done.stdout) == [reason]
+    assert "16 of 16 arcs annotated with the SDF's min and max values" in done.stdout
+
+
+def ranged_libraries(folder: Path, share: float) -> Path:
+    """A copy of lib/sky130hd/tt whose three-state outputs give a range from share of their capacitance."""
+    libs = folder / "lib"
+    shutil.copytree(ROOT / "lib" / "sky130hd" / "tt", libs / "sky130hd" / "tt")
+    for path in (libs / "sky130hd" / "tt").glob("*.lib"):
+        lines, three_state = [], False
+        for line in path.read_text().splitlines():
+            if re.match(r"\s*(rise|fall)_capacitance_range ", line):
+                continue
+            three_state = (three_state and not line.lstrip().startswith("pin (")) or "three_state :" in line
+            lines.append(line)
+            found = re.match(r"(\s*)(rise|fall)_capacitance : ([0-9.e+-]+);", line)
+            if three_state and found:
+                largest = float(found[3])
+                lines.append(f"{found[1]}{found[2]}_capacitance_range ({share * largest:.9g}, {found[3]});")
+        path.write_text("\n".join(lines) + "\n")
+    return libs
+
+
+@pytest.mark.tools
+def test_made_up_ranges_agree_with_opensta_early_and_late(tmp_path):
+    libs = ranged_libraries(tmp_path, 0.6)
+    cell = "sky130_fd_sc_hd__einvp_1"
+    pin = corner_libraries(SKY130, "tt", libs, [cell], None).cells[cell].pins["Z"]
+    print("einvp_1 Z ranges", pin.rise_capacitance_range, pin.fall_capacitance_range)
+    assert pin.rise_capacitance_range[0] == pytest.approx(0.6 * pin.rise_capacitance_range[1], rel=1e-8)
+
+    out = str(tmp_path / "build")
+    assert imzed("sdf", "write", "--kit", "sky130hd", "--libs", str(libs), "--out", out).returncode == 0
+    done = imzed("sdf", "slots", "--kit", "sky130hd", "--corner", "tt", "--libs", str(libs), "--out", out)
+    assert done.returncode == 0 and "68 slot parts, 0 failed" in done.stdout
+    done = imzed("sdf", "readback", "--kit", "sky130hd", "--corner", "tt", "--libs", str(libs), "--out", out)
+    assert done.returncode == 0 and "18 of 18 arcs annotated" in done.stdout
+
+
+@pytest.mark.tools
+def test_writer_without_the_range_fails_the_early_parts(tmp_path, monkeypatch):
+    # a writer that takes the largest capacitance in the min analysis too
+    import imzed.sdf.writer as writer
+    original = writer.pin_capacitance
+    monkeypatch.setattr(writer, "pin_capacitance", lambda cell, pin, edge, analysis="max": original(cell, pin, edge))
+    libs = ranged_libraries(tmp_path, 0.6)
+    found, constraints = design(SKY130)
+    result = writer.write_corner(SKY130, found, constraints, libs, "tt", "test")
+    path = tmp_path / "bus.sky130hd.tt.sdf"
+    path.write_text(result.text)
+
+    done = imzed("sdf", "slots", str(path), "--kit", "sky130hd", "--corner", "tt", "--libs", str(libs), "--out",
+                 str(tmp_path / "build"))
+    failed = [line for line in done.stdout.splitlines() if line.startswith("FAIL    ")]
+    print("\n".join(failed))
+    assert done.returncode == 1 and failed
+    assert all(" early: " in line for line in failed)
+
+    # every arc that drives the bus or reads it is early by too much; en0 alone is not on the bus
+    paths = {line.split(" early: ")[0].split(maxsplit=1)[1].rsplit(" ", 1)[0] for line in failed}
+    print(sorted(paths))
+    assert {"driver0 IOPATH A Z", "driver1 IOPATH TE Z", "driver2 IOPATH TE_B Z"} <= paths
+    assert not any(item.startswith("en0 ") for item in paths)
 
 
 @pytest.mark.tools

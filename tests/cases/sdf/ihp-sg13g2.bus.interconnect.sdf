@@ -24,8 +24,8 @@
     (DELAY
       (ABSOLUTE
         (INTERCONNECT driver0/Z pick/A1 (500:500:500))
-        (IOPATH A Z (112.589:159.827:229.330) (104.144:142.751:205.433))
-        (IOPATH TE_B Z () () (105.685:111.975:240.842) (68.628:104.780:158.027) (87.012:86.404:211.598) (73.116:104.977:163.273))
+        (IOPATH A Z (95.507:159.827:229.330) (91.912:142.751:205.433))
+        (IOPATH TE_B Z () () (84.548:111.975:240.842) (51.811:104.780:158.027) (67.315:86.404:211.598) (61.012:104.977:163.273))
       )
     )
   )
@@ -34,8 +34,8 @@
     (INSTANCE driver1)
     (DELAY
       (ABSOLUTE
-        (IOPATH A Z (112.589:159.827:229.330) (104.144:142.751:205.433))
-        (IOPATH TE_B Z () () (115.648:125.835:255.877) (86.602:125.336:179.598) (81.026:75.168:199.577) (90.116:127.319:187.240))
+        (IOPATH A Z (95.507:159.827:229.330) (91.912:142.751:205.433))
+        (IOPATH TE_B Z () () (94.699:125.835:255.877) (68.422:125.336:179.598) (59.530:75.168:199.577) (77.859:127.319:187.240))
       )
     )
   )
@@ -44,8 +44,8 @@
     (INSTANCE driver2)
     (DELAY
       (ABSOLUTE
-        (IOPATH A Z (112.589:159.827:229.330) (104.144:142.751:205.433))
-        (IOPATH TE_B Z () () (115.648:125.835:255.877) (86.602:125.336:179.598) (81.026:75.168:199.577) (90.116:127.319:187.240))
+        (IOPATH A Z (95.507:159.827:229.330) (91.912:142.751:205.433))
+        (IOPATH TE_B Z () () (94.699:125.835:255.877) (68.422:125.336:179.598) (59.530:75.168:199.577) (77.859:127.319:187.240))
       )
     )
   )
@@ -54,7 +54,7 @@
     (INSTANCE pick)
     (DELAY
       (ABSOLUTE
-        (IOPATH A1 Y (57.419:91.619:149.114) (58.744:91.056:147.717))
+        (IOPATH A1 Y (53.041:91.619:149.114) (50.527:91.056:147.717))
         (IOPATH A2 Y (76.416:109.823:156.094) (68.834:91.567:130.117))
         (CONDELSE (IOPATH B1 Y (71.837:97.343:133.996) (47.055:61.792:80.767)))
         (COND A1 == 1'b0 && A2 == 1'b0 (IOPATH B1 Y (55.689:76.453:100.978) (46.255:61.082:80.104)))
