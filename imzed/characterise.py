@@ -404,10 +404,17 @@ def collect(plan: Plan, conventions: Conventions, output) -> dict:
     pins = {}
     for pin, edge, value in echo_values(by_label["pincap"], "cap"):
         pins.setdefault(pin, {})[f"{edge}_capacitance"] = float(value) / conventions.cap
+    states = echo_values(by_label["pincap"], "capstate")
     try:
-        ranges = capacitance_ranges(echo_values(by_label["pincap"], "capstate"), conventions.cap)
+        ranges = capacitance_ranges(states, conventions.cap)
     except CharacteriseError as error:
         return failed_result(plan, str(error))
+
+    # a state whose line is lost would leave a range that the deck's own largest cannot reveal
+    planned = re.findall(r'IMZED capstate (\S+) (\S+) ', plan.deck.text) if plan.deck else []
+    missing = [f"{pin} {state}" for pin, state in planned if [pin, state] not in [words[:2] for words in states]]
+    if missing:
+        return failed_result(plan, f"no driver-off capacitance of {', '.join(missing)}")
     for pin in plan.three_state_pins:
         for edge in ("rise", "fall"):
             largest = pins.get(pin, {}).get(f"{edge}_capacitance")

@@ -151,10 +151,21 @@ def unseen_checks(kit, corner, cells, out: Path, pool: Pool, libraries: dict,
     return lines
 
 
-def charge_deck(kit, corner, cell, kit_cell, netlist: Path, conventions: Conventions) -> Deck:
+def off_states(kit_cell) -> dict:
+    """Input states that turn off each three-state output of a cell, as the charge deck names them."""
     from imzed.arcs import evaluate
     from imzed.characterise import all_states
 
+    inputs = [name for name, pin in kit_cell.pins.items() if pin.direction == "input"]
+    found = {}
+    for name, pin in kit_cell.pins.items():
+        if pin.direction == "output" and pin.three_state:
+            states = all_states(inputs, lambda levels: evaluate(pin.three_state, levels) == 1)
+            found[name] = [(",".join(f"{other}={level}" for other, level in state.items()), state) for state in states]
+    return found
+
+
+def charge_deck(kit, corner, cell, kit_cell, netlist: Path, conventions: Conventions) -> Deck:
     vdd = conventions.vdd
     header = Template((DECKS / "header.sp").read_text())
     part = template("pincap_current")
@@ -162,19 +173,21 @@ def charge_deck(kit, corner, cell, kit_cell, netlist: Path, conventions: Convent
     inputs = [name for name, pin in kit_cell.pins.items() if pin.direction == "input"]
     lines = [fill(header, cell=cell, corner=corner.name, models="\n".join(kit.model_lines(corner.name)),
                   netlist=netlist.resolve(), temp=corner.temp, vdd=vdd, tr=1e-10, params="")]
+
+    # each edge runs to the far rail and, in the same transient, past the output delay threshold
+    edges = (("rise", "0", vdd, vdd * conventions.output_rise, vdd * conventions.output_rise),
+             ("fall", "vpwr", 0.0, vdd * conventions.output_fall, vdd * (1 - conventions.output_fall)))
     measures = []
     instances = 0
-    for name, pin in kit_cell.pins.items():
-        if pin.direction != "output" or not pin.three_state:
-            continue
-        states = all_states(inputs, lambda levels: evaluate(pin.three_state, levels) == 1)
-        for (edge, start, target), (number, off) in product((("rise", "0", vdd), ("fall", "vpwr", 0.0)), enumerate(states)):
+    for name, states in off_states(kit_cell).items():
+        for (edge, start, target, threshold, swing), (number, (state, off)) in product(edges, enumerate(states)):
             tag = f"q{name.lower()}{edge[0]}{number}"
             nodes = {other: rail(off[other]) for other in inputs}
             nodes[name] = f"{tag}_pin"
             values = dict(tag=tag, node=f"{tag}_pin", ports=port_nodes(ports, kit, cell, nodes), cell=cell,
                           start=start, release=FIRST_EDGE, current=CHARGE_CURRENT if edge == "rise" else -CHARGE_CURRENT,
-                          target=target, edge=edge, pin=name, vdd=vdd)
+                          target=target, threshold=f"{threshold:.6g}", swing=f"{swing:.6g}", edge=edge, pin=name,
+                          state=state, vdd=vdd)
             lines.append(fill(part["source"], **values))
             measures.append(fill(part["measure"], **values))
             instances += 1
@@ -194,8 +207,10 @@ def capacitance_checks(kit, corner, cells, out: Path, pool: Pool, libraries: dic
             lines.append((f"{kit.name}/{corner}/{cell}/capacitance", False, f"charge run failed: {output}"))
             continue
         segment = Segment(**output["segments"][-1])
+        expected = [(pin, edge, state) for pin, states in off_states(kit_library.cells[cell]).items()
+                    for edge in ("rise", "fall") for state, _ in states]
         try:
-            measured = largest_charge(echo_values(segment, "charge"), conventions.cap)
+            measured = charge_ranges(echo_values(segment, "charge"), conventions.cap, expected)
         except ValueError as error:
             lines.append((f"{kit.name}/{corner}/{cell}/capacitance", False, f"charge run unreadable: {error}"))
             continue
@@ -205,22 +220,62 @@ def capacitance_checks(kit, corner, cells, out: Path, pool: Pool, libraries: dic
                 continue
             for edge in ("rise", "fall"):
                 item = f"{kit.name}/{corner}/{cell}/{name}/{edge}_capacitance"
-                passed, detail = compare_capacitance(getattr(pin, f"{edge}_capacitance"), measured.get((name, edge)))
-                lines.append((item, passed, detail))
+                for end, passed, detail in compare_range(edge, getattr(pin, f"{edge}_capacitance"),
+                                                         getattr(pin, f"{edge}_capacitance_range"),
+                                                         measured.get((name, edge))):
+                    lines.append((f"{item}/{end}", passed, detail))
     return lines
 
 
-def largest_charge(values, cap_unit: float) -> dict:
-    """Largest capacitance per pin and edge over the driver-off states, in library units."""
-    measured = {}
-    for pin, edge, value in values:
-        capacitance = float(value) / cap_unit
+def charge_ranges(values, cap_unit: float, expected) -> dict:
+    """Least and largest capacitance per pin and edge over the driver-off states, in library units.
 
-        # refuse a non-finite charge wherever it stands, since max() keeps or drops a NaN by its position
-        if not math.isfinite(capacitance):
-            raise ValueError(f"{pin} {edge}: charge {value!r} is not a finite number")
-        measured[(pin, edge)] = max(measured.get((pin, edge), capacitance), capacitance)
-    return measured
+    Each state gives its full-swing value and its value up to the delay threshold. The least is taken
+    over both, the largest over the full-swing values alone."""
+    found = {}
+    for words in values:
+        if len(words) != 5:
+            raise ValueError(f"charge line {' '.join(words)!r} has {len(words)} fields, expected 5")
+        pin, edge, state, *numbers = words
+        try:
+            full, threshold = (float(number) / cap_unit for number in numbers)
+        except ValueError:
+            raise ValueError(f"{pin} {edge} {state}: charge {' '.join(numbers)!r} is not a number") from None
+
+        # refuse a non-finite charge wherever it stands, since min() and max() keep or drop a NaN by its position
+        if not (math.isfinite(full) and math.isfinite(threshold)):
+            raise ValueError(f"{pin} {edge} {state}: charge {' '.join(numbers)!r} is not a finite number")
+        if (pin, edge, state) in found:
+            raise ValueError(f"{pin} {edge} {state}: measured twice")
+        found[(pin, edge, state)] = (full, threshold)
+    missing = [" ".join(key) for key in expected if key not in found]
+    if missing:
+        raise ValueError(f"no charge of {', '.join(missing)}")
+    unplanned = [" ".join(key) for key in found if key not in set(expected)]
+    if unplanned:
+        raise ValueError(f"charge of {', '.join(unplanned)}, which the deck does not measure")
+
+    ranges = {}
+    for (pin, edge, _), (full, threshold) in found.items():
+        least, largest = ranges.get((pin, edge), (math.inf, -math.inf))
+        ranges[(pin, edge)] = (min(least, full, threshold), max(largest, full))
+    return ranges
+
+
+def compare_range(edge: str, capacitance, span, reference, bound_pct: float = CAP_PCT) -> list[tuple[str, bool, str]]:
+    """Both ends of a written capacitance range against the constant-current least and largest values."""
+    least_reference, largest_reference = reference if reference is not None else (None, None)
+    largest_passed, largest_detail = compare_capacitance(capacitance, largest_reference, bound_pct)
+    if span is None:
+        missing = f"no {edge}_capacitance_range written"
+        least_text = "missing" if least_reference is None else f"{least_reference:.6g}"
+        return [("least", False, f"{missing}, constant-current {least_text}"),
+                ("largest", False, f"{largest_detail}, {missing}")]
+    least_passed, least_detail = compare_capacitance(span[0], least_reference, bound_pct)
+    if span[1] != capacitance:
+        return [("least", least_passed, least_detail),
+                ("largest", False, f"{largest_detail}, range's largest {span[1]:.6g} is not {edge}_capacitance")]
+    return [("least", least_passed, least_detail), ("largest", largest_passed, largest_detail)]
 
 
 def compare_capacitance(value, reference, bound_pct: float = CAP_PCT) -> tuple[bool, str]:

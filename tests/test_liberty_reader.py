@@ -158,3 +158,36 @@ def test_unknown_kit():
         read_kit(get_kit("nokit"), "tt", ["ebufn_2"])
     with pytest.raises(KitError, match="no corner 'typ'"):
         get_kit("sky130hd").liberty_path("typ")
+
+
+def with_range(rise: str, fall: str = "0.0022, 0.0027") -> str:
+    pins = (f'function : "!A";\n      rise_capacitance : 0.0029;\n      fall_capacitance : 0.0027;\n'
+            f"      rise_capacitance_range ({rise});\n      fall_capacitance_range ({fall});")
+    return with_derate().replace('function : "!A";', pins)
+
+
+def test_capacitance_range_read_as_least_and_largest(tmp_path):
+    print("reading a pin with a rise and fall capacitance range")
+    path = tmp_path / "inverter.lib"
+    path.write_text(with_range("0.0016, 0.0029"))
+    cell = read_kit_liberty(path, ["inv_1"]).cells["inv_1"]
+    assert cell.pins["Y"].rise_capacitance_range == (0.0016, 0.0029)
+    assert cell.pins["Y"].fall_capacitance_range == (0.0022, 0.0027)
+    assert cell.pins["A"].rise_capacitance_range is None and cell.pins["A"].fall_capacitance_range is None
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("text, message", [
+    ("0.0016", "not the least and the largest capacitance"),
+    ("0.0016, 0.002, 0.0029", "not the least and the largest capacitance"),
+    ("low, 0.0029", "not the least and the largest capacitance"),
+    ("0.0016, high", "not the least and the largest capacitance"),
+    ("0.0030, 0.0029", "does not run from a least to a largest value"),
+])
+def test_garbled_capacitance_range(tmp_path, edge, text, message):
+    print(f"reading {edge}_capacitance_range ({text})")
+    path = tmp_path / "ranged.lib"
+    path.write_text(with_range(text) if edge == "rise" else with_range("0.0016, 0.0029", text))
+    with pytest.raises(LibertyError, match=rf"ranged\.lib.*pin Y {edge}_capacitance_range") as raised:
+        read_kit_liberty(path, ["inv_1"])
+    assert message in str(raised.value)

@@ -16,6 +16,8 @@ COMMENT = "imzed characterise --kit sky130hd --corner tt ebufn_2\nDelays at 50% 
 
 TRANSITIONS = [0.01, 0.0531329, 0.3, 1.5]
 LOADS = [0.0032537, 0.0050001, 0.0106732, 0.04, 0.1281910]
+RISE_RANGE = (0.0013877, 0.0027541)
+FALL_RANGE = (0.0014392, 0.0026999)
 
 
 @pytest.fixture(scope="module")
@@ -40,6 +42,8 @@ def ebufn_model(kit_lib, name: str) -> CellModel:
                                  ("Z", 0.0027541, 0.0026999)):
         kit_pin = kit_cell.pins[pin_name]
         pins.append(PinModel(pin_name, kit_pin.direction, kit_pin.function, kit_pin.three_state, rise, fall,
+                             rise_capacitance_range=RISE_RANGE if pin_name == "Z" else None,
+                             fall_capacitance_range=FALL_RANGE if pin_name == "Z" else None,
                              max_transition=1.5, max_capacitance=0.128191 if pin_name == "Z" else None,
                              related_power_pin=kit_pin.related_power_pin,
                              related_ground_pin=kit_pin.related_ground_pin))
@@ -93,6 +97,9 @@ def test_round_trip_own_reader(written, sky130_tt):
     assert cell.pins["Z"].three_state == "(TE_B)" and cell.pins["Z"].function == "(A)"
     assert cell.pins["Z"].rise_capacitance == 0.0027541 and cell.pins["Z"].fall_capacitance == 0.0026999
     assert cell.pins["Z"].capacitance == pytest.approx((0.0027541 + 0.0026999) / 2, rel=1e-9)
+    assert cell.pins["Z"].rise_capacitance_range == RISE_RANGE
+    assert cell.pins["Z"].fall_capacitance_range == FALL_RANGE
+    assert cell.pins["A"].rise_capacitance_range is None and cell.pins["TE_B"].fall_capacitance_range is None
     assert cell.pins["A"].related_power_pin == "VPWR" and cell.pins["A"].related_ground_pin == "VGND"
 
     timings = cell.pins["Z"].timings
@@ -138,6 +145,19 @@ def test_comment_and_order(written, sky130_tt):
     assert text == library_text(sky130_tt, model, COMMENT)
 
 
+def test_range_follows_the_capacitances(written):
+    path, _ = written
+    lines = [line.strip() for line in path.read_text().splitlines()]
+    start = lines.index('pin ("Z") {')
+    names = [line.split()[0] for line in lines[start + 1:start + 9]]
+    print("Z pin lines: " + ", ".join(names))
+    assert names[names.index("rise_capacitance"):][:4] == [
+        "rise_capacitance", "fall_capacitance", "rise_capacitance_range", "fall_capacitance_range"]
+    assert "rise_capacitance_range (0.0013877, 0.0027541);" in lines
+    assert "fall_capacitance_range (0.0014392, 0.0026999);" in lines
+    assert sum("capacitance_range" in line for line in lines) == 2
+
+
 def test_sg13g2_has_no_pg_pins(sg13g2_typ, tmp_path):
     print("writing sg13g2_ebufn_2 without pg_pin groups")
     model = ebufn_model(sg13g2_typ, "sg13g2_ebufn_2")
@@ -157,6 +177,15 @@ def test_sg13g2_has_no_pg_pins(sg13g2_typ, tmp_path):
     ("one_capacitance", "only one of rise_capacitance and fall_capacitance"),
     ("unknown_pin", "Q is not an output pin"),
     ("comment", "must not contain"),
+    ("range_least_above_largest", "must run from its least value up to rise_capacitance"),
+    ("range_largest_above_capacitance", "must run from its least value up to fall_capacitance"),
+    ("range_largest_below_capacitance", "must run from its least value up to rise_capacitance"),
+    ("range_zero", "rise_capacitance_range is 0.0, which is not positive"),
+    ("range_negative", "fall_capacitance_range is -0.001, which is not positive"),
+    ("range_nan", "rise_capacitance_range is nan, not a finite number"),
+    ("range_infinite", "fall_capacitance_range is inf, not a finite number"),
+    ("range_one_value", "rise_capacitance_range has 1 values, expected the least and the largest"),
+    ("range_three_values", "fall_capacitance_range has 3 values, expected the least and the largest"),
 ])
 def test_refuses_bad_model(sky130_tt, tmp_path, fault, message):
     print(f"writing a model with fault {fault}")
@@ -177,6 +206,19 @@ def test_refuses_bad_model(sky130_tt, tmp_path, fault, message):
         data.output = "Q"
     elif fault == "comment":
         comment = "ends early */ here"
+    elif fault.startswith("range_"):
+        z = model.pins[2]
+        z.rise_capacitance_range, z.fall_capacitance_range = {
+            "range_least_above_largest": ((0.0027542, 0.0027541), FALL_RANGE),
+            "range_largest_above_capacitance": (RISE_RANGE, (0.0014392, 0.0027000)),
+            "range_largest_below_capacitance": ((0.0013877, 0.0027540), FALL_RANGE),
+            "range_zero": ((0.0, 0.0027541), FALL_RANGE),
+            "range_negative": (RISE_RANGE, (-0.001, 0.0026999)),
+            "range_nan": ((math.nan, 0.0027541), FALL_RANGE),
+            "range_infinite": (RISE_RANGE, (0.0014392, math.inf)),
+            "range_one_value": ((0.0027541,), FALL_RANGE),
+            "range_three_values": (RISE_RANGE, (0.0014392, 0.002, 0.0026999)),
+        }[fault]
     path = tmp_path / "bad.lib"
     with pytest.raises(LibertyError, match=message):
         write_library(path, sky130_tt, model, comment)
