@@ -11,7 +11,7 @@ from types import SimpleNamespace
 from string import Template
 
 from imzed.accuracy import check_grid, compare_table, relative_error
-from imzed.characterise import (DECKS, DELAYS, FIRST_EDGE, TABLES, TIME_STEP, Conventions, collect, fill,
+from imzed.characterise import (DECKS, DELAYS, FIRST_EDGE, PIN_SLEW, TABLES, TIME_STEP, Conventions, collect, fill,
                                 plan_cell, port_nodes, rail, step_seconds, subckt_ports, template)
 from imzed.flow import UsageError, arc_name, command_setup, plan_corner, repository_path, say
 from imzed.liberty.reader import read_kit, read_kit_liberty
@@ -22,6 +22,7 @@ ARC_PCT = 5.0
 ARC_PS = 2.0
 CAP_PCT = 10.0
 CHARGE_CURRENT = 20e-6
+LEAST_METHOD = "second ramp deck"
 OTHER_EDGE = {"rise": "fall", "fall": "rise"}
 
 
@@ -174,24 +175,30 @@ def charge_deck(kit, corner, cell, kit_cell, netlist: Path, conventions: Convent
     lines = [fill(header, cell=cell, corner=corner.name, models="\n".join(kit.model_lines(corner.name)),
                   netlist=netlist.resolve(), temp=corner.temp, vdd=vdd, tr=1e-10, params="")]
 
-    # each edge runs to the far rail and, in the same transient, past the output delay threshold
-    edges = (("rise", "0", vdd, vdd * conventions.output_rise, vdd * conventions.output_rise),
-             ("fall", "vpwr", 0.0, vdd * conventions.output_fall, vdd * (1 - conventions.output_fall)))
+    # The constant current runs each edge to the far rail. The charge up to the delay threshold depends on
+    # the edge, by up to 30% between the 100 ps ramp and the current, so a second instance takes the ramp
+    # of characterisation, times the crossing on its own node and integrates at the deck's own step.
+    edges = (("rise", "0", 0.0, vdd, vdd * conventions.output_rise, vdd * conventions.output_rise, True),
+             ("fall", "vpwr", vdd, 0.0, vdd * conventions.output_fall, vdd * (1 - conventions.output_fall), False))
     measures = []
     instances = 0
     for name, states in off_states(kit_cell).items():
-        for (edge, start, target, threshold, swing), (number, (state, off)) in product(edges, enumerate(states)):
+        for (edge, start, level, target, threshold, swing, rising), (number, (state, off)) in product(edges, enumerate(states)):
             tag = f"q{name.lower()}{edge[0]}{number}"
             nodes = {other: rail(off[other]) for other in inputs}
+            ramp_nodes = dict(nodes)
             nodes[name] = f"{tag}_pin"
+            ramp_nodes[name] = f"{tag}r_pin"
             values = dict(tag=tag, node=f"{tag}_pin", ports=port_nodes(ports, kit, cell, nodes), cell=cell,
                           start=start, release=FIRST_EDGE, current=CHARGE_CURRENT if edge == "rise" else -CHARGE_CURRENT,
                           target=target, threshold=f"{threshold:.6g}", swing=f"{swing:.6g}", edge=edge, pin=name,
-                          state=state, vdd=vdd)
+                          state=state, vdd=vdd, ramp_node=f"{tag}r_pin", ramp_ports=port_nodes(ports, kit, cell, ramp_nodes),
+                          ramp=f"{PIN_SLEW * conventions.full_swing(rising):.6g}", level=level)
             lines.append(fill(part["source"], **values))
             measures.append(fill(part["measure"], **values))
-            instances += 1
-    control = [".control", 'echo "IMZED segment charge"', f"tran {TIME_STEP} 20n"] + measures + [".endc", ".end"]
+            instances += 2
+    control = [".control", 'echo "IMZED segment charge"', f"tran {TIME_STEP} 20n"] + measures
+    control += [".endc", ".end"]
     return Deck(name=f"{kit.name}/{corner.name}/{cell}/charge", text="\n".join(lines + control) + "\n",
                 spiceinit=kit.spiceinit_lines(), env=dict(kit.env), work=instances * 20e-9 / step_seconds(TIME_STEP))
 
@@ -230,8 +237,8 @@ def capacitance_checks(kit, corner, cells, out: Path, pool: Pool, libraries: dic
 def charge_ranges(values, cap_unit: float, expected) -> dict:
     """Least and largest capacitance per pin and edge over the driver-off states, in library units.
 
-    Each state gives its full-swing value and its value up to the delay threshold. The least is taken
-    over both, the largest over the full-swing values alone."""
+    Each state gives its constant-current full-swing value and its ramp value up to the delay threshold.
+    The least is taken over both, the largest over the full-swing values alone."""
     found = {}
     for words in values:
         if len(words) != 5:
@@ -269,21 +276,21 @@ def compare_range(edge: str, capacitance, span, reference, bound_pct: float = CA
     if span is None:
         missing = f"no {edge}_capacitance_range written"
         least_text = "missing" if least_reference is None else f"{least_reference:.6g}"
-        return [("least", False, f"{missing}, constant-current {least_text}"),
+        return [("least", False, f"{missing}, {LEAST_METHOD} {least_text}"),
                 ("largest", False, f"{largest_detail}, {missing}")]
-    least_passed, least_detail = compare_capacitance(span[0], least_reference, bound_pct)
+    least_passed, least_detail = compare_capacitance(span[0], least_reference, bound_pct, LEAST_METHOD)
     if span[1] != capacitance:
         return [("least", least_passed, least_detail),
                 ("largest", False, f"{largest_detail}, range's largest {span[1]:.6g} is not {edge}_capacitance")]
     return [("least", least_passed, least_detail), ("largest", largest_passed, largest_detail)]
 
 
-def compare_capacitance(value, reference, bound_pct: float = CAP_PCT) -> tuple[bool, str]:
+def compare_capacitance(value, reference, bound_pct: float = CAP_PCT, method: str = "constant-current") -> tuple[bool, str]:
     if value is None or reference is None or not reference > 0 or not math.isfinite(value):
-        return False, f"missing: Liberty {value}, constant-current {reference}"
+        return False, f"missing: Liberty {value}, {method} {reference}"
     error = 100 * relative_error(value, reference)
     return (abs(error) <= bound_pct,
-            f"Liberty {value:.6g}, constant-current {reference:.6g} ({error:+.2f}%, bound {bound_pct:g}%)")
+            f"Liberty {value:.6g}, {method} {reference:.6g} ({error:+.2f}%, bound {bound_pct:g}%)")
 
 
 def library_digest(path: Path) -> str:

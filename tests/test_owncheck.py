@@ -114,7 +114,7 @@ def test_charge_ranges_refuse_a_state_twice_or_unplanned():
         charge_ranges(charges() + [["Z", "rise", "A=1,TE=1", "1e-15", "1e-15"]], 1e-12, STATES)
 
 
-# both ends of a written range against the constant-current least and largest
+# both ends of a written range against the second ramp deck (least) and the constant current (largest)
 
 @pytest.mark.parametrize("least, passed", [
     (1.0999, True),
@@ -123,7 +123,7 @@ def test_charge_ranges_refuse_a_state_twice_or_unplanned():
     (0.8999, False),
 ])
 def test_range_least_bound_on_both_sides(least, passed):
-    print(f"written least {least} against constant-current 1.0")
+    print(f"written least {least} against the second ramp deck 1.0")
     lines = compare_range("rise", 3.0, (least, 3.0), (1.0, 3.0))
     assert [(end, ok) for end, ok, _ in lines] == [("least", passed), ("largest", True)], lines
 
@@ -189,15 +189,17 @@ def test_swap_on_einvp_1_z_is_caught():
     assert not (compare_capacitance(fall, reference_rise)[0] and compare_capacitance(rise, reference_fall)[0])
 
 
-# least values from `imzed check --only capacitance`, written against constant-current
+# least values against a constant current of 20 uA, measured by the own check before it took a second ramp
 @pytest.mark.parametrize("item, written, reference", [
     ("sky130hd tt einvn_8 Z fall", 0.00769589, 0.0109254),
     ("ihp-sg13g2 fast sg13g2_ebufn_2 Z rise", 0.00272171, 0.00387406),
     ("ihp-sg13g2 fast sg13g2_ebufn_2 Z fall", 0.00251409, 0.00349094),
 ])
-@pytest.mark.xfail(strict=True, reason="listed miss: the 20 uA current reaches the delay threshold later than the "
-                                       "100 ps ramp (490 ps against 83 ps on einvn_8, 128 ps on sg13g2_ebufn_2 at "
-                                       "fast), and the stack node takes more charge on the slower edge")
+@pytest.mark.xfail(strict=True, reason="listed miss: the charge up to the delay threshold depends on the edge; the "
+                                       "20 uA current reaches the threshold later than the 100 ps ramp (490 ps against "
+                                       "83 ps on einvn_8, 128 ps on sg13g2_ebufn_2 at fast), and the stack node takes "
+                                       "more charge on the slower edge, so the own check compares the least value "
+                                       "with a second ramp deck")
 def test_least_within_bound(item, written, reference):
     passed, detail = compare_capacitance(written, reference)
     print(f"{item}: {detail}")
