@@ -130,7 +130,7 @@ Faults in the plan
        the bus's and the output's ``set_load``, and for an enable path the
        hold switch. Every listed path is within 10% of its stages added up.
        The fault ``paths_without_other_drivers`` of ``signoff/sky130hd.toml``
-       drops the drivers and fails 8 bus paths by 17% to 50%.
+       drops the drivers, and d0_y_fall, which it plays, then misses by 38%.
    * - F7
      - Refining the grids tests about 120 midpoints per 7x7 table, so the
        69 arc-corners of Release 1 took about 61 minutes on two cores, more
@@ -271,7 +271,7 @@ copy. ``.ci/run`` runs all three.
      - what must fail, and what was seen
    * - ``swapped_pin_capacitance``
      - ``tests/faults/swap_pin_capacitance.patch`` writes the rise and fall
-       capacitance of every three-state pin swapped.
+       capacitance and capacitance ranges of every three-state pin swapped.
      - ``imzed check --only capacitance`` on ebufn_2 Z, whose fall edge
        moves to +13.29% against the constant-current value.
    * - ``inverted_enable_polarity``
@@ -658,3 +658,10 @@ SDF writer and its checks.
        once, decks without a weight, the 5% limit just below, at and past
        it); ``tests/test_corner_failing.py`` (a committed verdict on another
        library leaves no library in place).
+   * - K8
+     - A switched-off driver's Z charge depends on its data input; the
+       library gave the largest, so sky130hd tt d1_y_fall ran 13.7% below
+       its early SDF sum.
+     - high
+     - Built: capacitance ranges, least in min analyses.
+     - Path window judgement; fault ``sdf_early_load_from_largest``.

@@ -240,7 +240,9 @@ def refused(deck):
 def failed_measure(deck):
     # the first delay measure of the first transient fails, the pin capacitance is there
     pincap = {"label": "pincap", "values": {}, "failed": {},
-              "echoes": [["capstate", "Z", "A=0,TE_B=1", "5e-15", "5e-15", "4e-15", "4e-15"],
+              "echoes": [["capstate", "A", "TE_B=0", "2e-15", "2e-15", "2e-15", "2e-15"],
+                         ["capstate", "TE_B", "A=0", "4e-15", "4e-15", "4e-15", "4e-15"],
+                         ["capstate", "Z", "A=0,TE_B=1", "5e-15", "5e-15", "4e-15", "4e-15"],
                          ["capstate", "Z", "A=1,TE_B=1", "4.5e-15", "4.5e-15", "3e-15", "6e-15"],
                          ["cap", "Z", "rise", "5e-15"], ["cap", "Z", "fall", "5e-15"]]}
     transient = {"label": "slew 0", "values": {}, "failed": {"de0l0": "meas tran de0l0 failed!"}, "echoes": []}

@@ -135,7 +135,9 @@ Each instance in a deck sees one input edge, the one that moves its output the w
 
 The load index is the total capacitance of the output net. For a three-state output the external capacitor of each run is the index less the pin's own driver-off capacitance of that edge (`rise_capacitance` for rising outputs, `fall_capacitance` for falling), because OpenSTA adds the driver's own pin capacitance to the net. An index below the pin's own capacitance is refused. The extracted Z pin of ebufn_2 measures 5.22 fF rising and 4.77 fF falling, more than the kit's first index of 3.2537 fF, so `grids/sky130hd.toml` raises the loads below the pin's capacitance to it (written by `imzed grid --kit sky130hd --corner tt`).
 
-Pin capacitance is the charge drawn from an ideal source that ramps the pin over the full swing, integrated until the node settles, for each edge. A three-state output is measured with the driver off, and the largest value over the data-input states is written.
+Pin capacitance is the charge drawn from an ideal source that ramps the pin over the full swing, integrated until the node settles, for each edge. A three-state output is measured with the driver off, and the largest value over the data-input states is written as `rise_capacitance` and `fall_capacitance`.
+
+A switched-off driver loads a shared net through the stack node that its data input turns on, so its charge depends on that input, and most of it can come late in the swing. Each three-state output therefore also gets `rise_capacitance_range` and `fall_capacitance_range`. The range runs from the least value over the data-input states, where each state counts both its full-swing charge and its charge up to the output's delay threshold (both divided by the voltage moved), to the written largest value. OpenSTA's min analysis sums the least values of every pin on a net and its max analysis the largest, and the SDF writer does the same, so the early part of a path through a bus sees the lightest load that the other drivers can present and the late part the heaviest. The min analysis also adds the driving pin's own least value, although its table was measured with the external load less the largest. The min analysis therefore reads the driver's own table below the load of the run that made it, by at most the width of the range, which makes the early value smaller, on the safe side for a hold check.
 
 An enable arc starts with the output held at the other rail by an ideal switch that opens 100 ps before the enable edge.
 
@@ -189,9 +191,12 @@ The reference cells and nand2_1 were added later, with `imzed grid --kit KIT --c
 |---|---|---|
 | three-state output tables (data, enable and disable arcs) at unseen points | fresh ngspice runs at one half and three quarters of every interval on a linear scale, in each axis and in both | 5% or 2 ps, whichever is larger |
 | every failing `signoff` arcs item on a three-state output (`python3 -m imzed.signoff_z`) | the written table read at the item's index plus the pin's own capacitance of that edge, against `signoff`'s own ngspice value | 5% or 2 ps |
-| three-state pin capacitance, each edge | a constant current of 20 uA charging the pin over the same swing | 10% |
+| three-state pin capacitance, each edge (the largest end of its range) | a constant current of 20 uA charging the pin over the same swing | 10% |
+| least end of each three-state pin's capacitance range, each edge | a second deck that ramps the pin as characterisation does, in every off state, with the crossing of the delay threshold timed on the pin's own node and the charge integrated up to it | 10% |
 | one data and one enable point per edge | the hand-written deck `tests/cases/ebufn_2_direct.sp` | 3% |
 | one disable point per edge | the hand-written deck `tests/cases/ebufn_2_disable.sp`, measured by ngspice's own `meas` | 3% |
+
+The least end is not compared with the constant current, because the charge up to the delay threshold depends on the edge. The 20 uA current reaches the threshold later than the 100 ps ramp (490 ps against 83 ps on einvn_8 at sky130hd tt), and the stack node then takes more charge: 10.93 fF against the written 7.70 fF on einvn_8's falling edge, and 3.87 fF against 2.72 fF on sg13g2_ebufn_2's rising edge at fast. In hand-written decks at sky130hd tt, which are not in the repository, ideal ramps of 100 ps, 300 ps, 1 ns and 3 ns on einvn_8's falling edge at A=1 gave 7.93, 8.26, 9.27 and 11.25 fF. The written least value is the one of the 100 ps ramp, the lower one, which keeps a min analysis on the safe side for slower bus edges. `tests/test_capacitance_range.py` also checks einvp_1's least rising value at sky130hd tt in a hand-written deck, integrated by ngspice's `meas` and by a trapezoid sum over the printed current (1.614 and 1.615 fF, against the written 1.591 fF).
 
 The `signoff_z` check keeps the `tool:` rows honest. A table that is wrong on Z would fail `signoff` for a reason other than the doubled capacitance, and it would then fail this check too.
 
@@ -407,7 +412,7 @@ The sky130hd ff and ss corners are not mapped, because their libraries are left 
 
 `python3 -m imzed sdf write --kit KIT [--libs DIR] [--out build]` writes SDF 3.0 of the kit's bus design, three three-state drivers on one net into a gate (`designs/bus/bus.v` and `bus.sdc` on sky130hd: ebufn_2, einvp_1 and einvn_8 into mux2i_1; `designs/bus/bus_ihp-sg13g2.v` and its SDC: three sg13g2_ebufn_2 into sg13g2_a21oi_1), from the written per-cell libraries of each corner in `DIR/KIT/CORNER/CELL.lib` (by default the repository's `lib/` from any folder, as for `sdf slots` and `sdf readback`), to `OUT/sdf/KIT.bus.sdf`. In both designs the active-low enable TE_B of driver0 is decoded from port oe0 by the kit's inv_1 (instance en0), as on a real bus, so that every run sees one enable driven by a gate, whose rising and falling slews differ. Every value is computed by the writer itself, never asked of OpenSTA:
 
-- the load of a net per output edge is the sum of every pin on it, each driver's own three-state pin included, with `rise_capacitance` or `fall_capacitance`, plus the `set_load` of the net and of its port;
+- the load of a net per output edge is the sum of every pin on it, each driver's own three-state pin included, plus the `set_load` of the net and of its port. A three-state pin counts the least value of its `rise_capacitance_range` or `fall_capacitance_range` in the min and early parts and the largest (`rise_capacitance`, `fall_capacitance`) in the others, and any other pin its `rise_capacitance` or `fall_capacitance`, as OpenSTA's min and max analyses do;
 - the input slew of each stage comes from the stage before: the SDC's `set_input_transition` on a port, and on a net of several three-state drivers the least of its drivers' data and enable slews in the min part and the greatest in the typ and max parts. Disable arcs give no slew, because their transition is a zero placeholder;
 - a data arc reads each output edge at the input edge that its `timing_sense` gives. A three-state arc reads both output edges at one input edge, because one enable edge drives both Z1 and Z0 and one disable edge both 0Z and 1Z. That edge is rising for a positive_unate arc and falling for a negative_unate one, so Z1 and Z0 of ebufn_2 are read at TE_B's falling slew and its 0Z and 1Z at TE_B's rising slew;
 - each delay is the bilinear interpolation of the Liberty table at that slew and load, extrapolated linearly beyond the table as OpenSTA does;
@@ -419,7 +424,7 @@ Beside this three-corner file the writer writes one file per written corner, `OU
 
 A part whose corner is left out of the libraries and stands in `signoff/pending` stays empty, so sky130hd's three-corner triples are written `(:v:)`; the writer prints such parts as listed. A written corner whose folder lacks the library of a cell of the bus is bad input, and the writer names the cells and the folder in one line and writes nothing. Any other empty part, such as a slot that no arc gives, is printed as a failure and the writer exits 1 after writing the file. The project's reader then reads the written file and must give back every IOPATH and slot as written.
 
-`python3 -m imzed sdf slots --kit KIT` compares every slot part of the three-corner file and of each per-corner file with OpenSTA's `report_dcalc` (`sta/dcalc.tcl`) on the libraries of that part's corner, with the same netlist and SDC. The check keeps its own map of parts to corners, from the process of the kit's corners and never from the writer: min with `report_dcalc -min` on the corner of process ff, typ with `-max` on the tt corner, max with `-max` on the ss corner; early with `-min` and late with `-max` on a per-corner file's own corner. It also checks the header's PROCESS, VOLTAGE and TEMPERATURE against that map, part by part, an empty part where the corner gives none. `python3 -m imzed sdf slots FILE --kit KIT [--corner CORNER]` checks one file, a per-corner one where `--corner` is given, and `--corner` without FILE checks that corner's file in `OUT/sdf`. FILE may stand before or after the options, as in `sdf readback` and `sdf check`. The bound is 0.5% or 0.1 ps, whichever is larger, and one line per slot part gives both values. OpenSTA's min analysis takes a disable arc's zero transition as the bus's least slew (on the committed sky130hd tt libraries, `report_dcalc -min` gives mux2i_1's A0 rising to Y falling 51.8 ps at slew 0, and 80.9 ps at 82.6 ps, the least rising slew of the drivers' data and enable arcs), so for the min part the check first runs `report_dcalc` once, takes the least data or enable slew of the bus's drivers from that report, sets it at the bus's load pin with `sta::set_annotated_slew`, and runs again; its output says so. The check goes both ways. Every slot of the file is compared with its `report_dcalc` arc, and every arc edge of every report must have its slot in the file. These fail:
+`python3 -m imzed sdf slots --kit KIT` compares every slot part of the three-corner file and of each per-corner file with OpenSTA's `report_dcalc` (`sta/dcalc.tcl`) on the libraries of that part's corner, with the same netlist and SDC. The check keeps its own map of parts to corners, from the process of the kit's corners and never from the writer: min with `report_dcalc -min` on the corner of process ff, typ with `-max` on the tt corner, max with `-max` on the ss corner; early with `-min` and late with `-max` on a per-corner file's own corner. It also checks the header's PROCESS, VOLTAGE and TEMPERATURE against that map, part by part, an empty part where the corner gives none. `python3 -m imzed sdf slots FILE --kit KIT [--corner CORNER]` checks one file, a per-corner one where `--corner` is given, and `--corner` without FILE checks that corner's file in `OUT/sdf`. FILE may stand before or after the options, as in `sdf readback` and `sdf check`. The bound is 0.5% or 0.1 ps, whichever is larger, and one line per slot part gives both values. OpenSTA's min analysis takes a disable arc's zero transition as the bus's least slew (on the committed sky130hd tt libraries, `report_dcalc -min` gives mux2i_1's A0 rising to Y falling 51.8 ps at slew 0, and 67.5 ps at 44.2 ps, the least rising slew of the drivers' data and enable arcs), so for the min part the check first runs `report_dcalc` once, takes the least data or enable slew of the bus's drivers from that report, sets it at the bus's load pin with `sta::set_annotated_slew`, and runs again; its output says so. The check goes both ways. Every slot of the file is compared with its `report_dcalc` arc, and every arc edge of every report must have its slot in the file. These fail:
 
 - a slot without a `report_dcalc` arc, or an arc edge without an IOPATH or slot in the file;
 - a wholly empty slot `()` where an arc exists, unless a pending row `imzed:sdf:empty:FILE/INSTANCE/FROM-TO/SLOT` lists it, and an empty part that no pending row explains;
@@ -428,9 +433,11 @@ A part whose corner is left out of the libraries and stands in `signoff/pending`
 - a triple not ordered min ≤ typ ≤ max, unless a pending row `imzed:sdf:unordered:FILE/INSTANCE/FROM-TO/SLOT` gives its measured reason;
 - any OpenSTA warning.
 
-FILE in a row's key is the kit for the three-corner file and KIT.CORNER for a per-corner one. The only unordered triples are the sg13g2_ebufn_2 1Z slots, (81.026:75.168:199.577) ps on driver1 and driver2 and (87.012:86.404:211.598) ps on driver0, listed under `imzed:sdf:unordered:ihp-sg13g2/driver*/TE_B-Z/1Z`. The 1 to Z disable delay runs from the enable's 50% crossing to the output's 10% move, and it falls as the enable ramp slows, because the driver starts to turn off before the crossing. It falls less at fast than at typ (the written disable cell_fall tables at 30 fF give 93.5, 84.8 and 76.4 ps at fast and 96.3, 80.4 and 47.9 ps at typ for enable slews of 20, 100 and 300 ps), so the fast part lies above the typical one.
+FILE in a row's key is the kit for the three-corner file and KIT.CORNER for a per-corner one. No triple of the written files is unordered. The sg13g2_ebufn_2 1Z slots were, while the min part summed the largest capacitances: the 1 to Z disable delay falls as the enable ramp slows, and less at fast than at typ, so the fast part lay above the typical one. With the least capacitances the fast part of driver1's 1Z slot is 59.530 ps against 75.168 ps at typ.
 
 `python3 -m imzed sdf readback --kit KIT` has OpenSTA read each written file and every arc of `report_dcalc` must show the file's first part in the min analysis and its last part in the max analysis, the Z slots included. `report_annotated_delay` must count every cell arc as annotated, and a header unlike the kit's corners, any entry that the writer never writes or any OpenSTA warning fails. The three-corner file is read into the linked design on the typical libraries. Each per-corner file is read with `read_sdf -scene CORNER` into a scene defined on that corner's libraries (`define_scene`), and OpenSTA stops with an error on a scene it does not know, which fails the run. The three-corner sky130hd file is not read back while ff and ss are left out, because OpenSTA annotates nothing from a `(:v:)` triple and says nothing (pending row `imzed:sdf:readback-sky130hd`); the command says so, and reads back bus.sky130hd.tt.sdf.
+
+The early parts are well below the late parts on a bus. On sky130hd tt driver1's A to Z rising slot is (400.495::629.750) ps: the min analysis loads the bus with 23.79 fF (the least values of the three drivers, 2.19, 1.59 and 7.59 fF, pick's A0 at 2.43 fF and 10 fF of `set_load`) and the max analysis with 38.83 fF. Part of the drop is the driving pin's own least value (section Conventions). With only that pin at its largest value, the early data delays would be higher by 24.0% rising and 22.5% falling on einvn_8, 8.3% and 3.2% on ebufn_2 and 4.7% and 3.4% on einvp_1. The early part is then on the safe side for a hold check, and the path playback judges how far.
 
 On the committed libraries (`python3 -m imzed sdf write`, `slots` and `readback` with `--kit KIT --libs lib`), with en0 on driver0's enable:
 
@@ -438,8 +445,8 @@ On the committed libraries (`python3 -m imzed sdf write`, `slots` and `readback`
 |---|---|---|---|---|---|
 | ihp-sg13g2.bus.sdf | 13 | 32 | 96, none failed | 0.001 ps (min), below 0.0005 ps (typ and max) | 16 of 16 cell arcs annotated with min and max |
 | bus.ihp-sg13g2.fast.sdf | 13 | 32 | 64, none failed | 0.001 ps (early), below 0.0005 ps (late) | 16 of 16, into scene fast |
-| bus.ihp-sg13g2.typ.sdf | 13 | 32 | 64, none failed | below 0.0005 ps | 16 of 16, into scene typ |
-| bus.ihp-sg13g2.slow.sdf | 13 | 32 | 64, none failed | 0.001 ps (early), below 0.0005 ps (late) | 16 of 16, into scene slow |
+| bus.ihp-sg13g2.typ.sdf | 13 | 32 | 64, none failed | 0.001 ps (early), below 0.0005 ps (late) | 16 of 16, into scene typ |
+| bus.ihp-sg13g2.slow.sdf | 13 | 32 | 64, none failed | below 0.0005 ps | 16 of 16, into scene slow |
 | sky130hd.bus.sdf | 14 | 34 | 34 typ, none failed; 68 min and max parts empty and listed | +0.001 ps (typ) | not run (pending) |
 | bus.sky130hd.tt.sdf | 14 | 34 | 68, none failed | 0.001 ps (early and late) | 18 of 18, into scene tt |
 
@@ -454,25 +461,32 @@ Five planted faults of the writer, each a patch in `tests/faults/` run by `signo
 OpenSTA writes each path's deck with `write_path_spice` (`sta/path_deck.tcl`), one process per path, and `imzed.paths` completes it:
 
 - OpenSTA 3.1.0 reads the line after each X card of a subcircuit file as the name of a subcircuit it must find, so it refuses the characterised netlists. It is given a stub of each cell's port list instead, and the deck then takes the characterised netlists and the corner's model lines in place of its two includes. The netlists are those that `imzed characterise` wrote to `OUT/extracted/CELL.spice` (extracted on sky130, copied from the kit on SG13G2), so Magic is not run again. A missing netlist fails the run and names the file. The device subcircuits come from the model library, so no wrapper is needed.
-- The deck holds only the cells on the path. The other bus drivers are added, switched off, with each data input at the level that would drive the rail the bus leaves. That is the state of the largest driver-off charge, which the written pin capacitance takes. The bus's and the output's `set_load`, which the deck leaves out, are added as capacitors, with `.temp` of the corner.
+- The deck holds only the cells on the path. The other bus drivers are added, switched off, each data input on a source of its own. The bus's and the output's `set_load`, which the deck leaves out, are added as capacitors, with `.temp` of the corner.
 - OpenSTA ties the side inputs from the first term of the function's difference, whatever the arc. The path list ties the gate's side inputs to the state of its slowest `when` arc, at which the default arc is measured, and the path driver's enable is set to its on level.
 - OpenSTA 3.1.0 stops with a segmentation fault on any three-state arc, so it writes no enable path. Each enable path is played on the deck of the data path of the same driver and bus edge, with the data input held at the level that gives that edge, the enable edge on the enable pin from 200 ps, and the bus held at the other rail by a switch that opens 100 ps before it, as in characterisation (pending row `imzed:sdf:enable-path-decks`).
 - An enable decoded from a port by a one-input gate, as en0 decodes driver0's, is played through that gate. The gate takes the place of the enable pin's source inside the driver's stage subcircuit, where that pin's node is local, with its own supply sources, and the port's edge from 200 ps drives its input. The port's ramp is the data input's ramp scaled by their `set_input_transition`. Any other source of an enable fails the run.
 
-Each deck is measured from the input's 50% crossing to `y`'s 50% crossing, and a bus path must also find the bus within 10% of VDD of the rail it leaves before the edge. The reference is the path's own stages added up in OpenSTA with the stage after the bus at the path driver's own output slew, set on the bus pin with `sta::set_annotated_slew`, because the deck sees that driver's edge alone (`sta/path_arrival.tcl`). The stages of driver0's enable paths start at port oe0 and include en0. OpenSTA's arrival takes the bus's worst slew over every driver instead and is printed beside it for information. On the sky130hd tt bus, d2 falling through einvn_8 to `y` falling arrives at 0.2874 ns in OpenSTA, because einvp_1 sets the bus's worst falling slew, where its own stages add up to 0.1884 ns and ngspice gives 0.1933 ns. The bound is 10% per path, the specification's. A path that misses, a deck that cannot be written or run, or a missing value fails the run, and the report `OUT/reports/paths.KIT.txt` gives every path with both values, the error and its share of the bound.
+Each bus path, data or enable, is played twice in one deck. In the first run the data input of every switched-off driver is held at the level that would drive the rail the bus leaves, the state of the largest driver-off charge. The deck then changes those sources with `alter` and runs again, with the data inputs at the level of the rail the bus goes to (for a rising bus, 1 on a non-inverting driver and 0 on an inverting one), the state of the least charge. A path through a side input of the gate has no switched-off driver on its way and is played once. Each run is measured from the input's 50% crossing to `y`'s 50% crossing, and a bus path must also find the bus within 10% of VDD of the rail it leaves before the edge.
 
-On the committed libraries (`python3 -m imzed.paths --kit KIT --libs lib`), every path passes:
+Every path is judged twice, each time to the specification's bound of 10%:
 
-| kit | corner | paths | error range | largest share of the bound |
-|---|---|---|---|---|
-| sky130hd | tt | 14 | +0.10% to +6.50% | 0.65 (oe1_z0) |
-| ihp-sg13g2 | fast | 16 | -0.06% to +3.37% | 0.34 |
-| ihp-sg13g2 | typ | 16 | -0.77% to +3.33% | 0.33 |
-| ihp-sg13g2 | slow | 16 | -0.04% to +3.39% | 0.34 |
+- The first run against the path's own stages added up in OpenSTA's max analysis, with the stage after the bus at the path driver's own output slew, set on the bus pin with `sta::set_annotated_slew`, because the deck sees that driver's edge alone (`sta/path_arrival.tcl`). The stages of driver0's enable paths start at port oe0 and include en0. OpenSTA's arrival takes the bus's worst slew over every driver instead and is printed beside it for information. On the sky130hd tt bus, d2 falling through einvn_8 to `y` falling arrives at 0.2874 ns in OpenSTA, because einvp_1 sets the bus's worst falling slew, where its own stages add up to 0.1884 ns and ngspice gives 0.1933 ns.
+- Both runs against the per-corner SDF `OUT/sdf/bus.KIT.CORNER.sdf`, so you must write it first with `imzed sdf write` and the same `--libs` and `--out`. The early parts and the late parts are each added up along the IOPATH slots that the path takes: the driver's data pin to Z at the bus edge (01 or 10), or for an enable path its enable pin to Z in Z1 or Z0, with en0's A to Y on driver0's enable paths, then the receiver to `y` at y's edge, or for a side path the gate's side input to `y`. Where the gate's IOPATH stands under COND, the entry is chosen as `imzed sdf check --state` chooses it, at the levels that the completed deck ties on the gate's pins, and CONDELSE applies when no condition holds. The faster run must lie no more than 10% below the early sum, and the slower no more than 10% above the late sum. A run between the two is inside.
 
-The enable paths through en0 give +1.33% (oe0_z1) and +3.22% (oe0_z0) on sky130hd tt, and -0.77% and +1.54% on SG13G2 typ.
+A path that misses either judgement, a deck that cannot be written or run, a missing or unreadable SDF, a missing IOPATH or slot, an empty part or a missing value fails the run. The report `OUT/reports/paths.KIT.txt` gives for every path the first run against its stage sum, and a `window` line with both runs and their data levels, both sums with each stage's slot and values, and both errors with their share of the bound. `--path NAME`, repeated for several, plays only the named paths.
 
-`tests/test_paths.py` works the stage sums of two SG13G2 paths out by hand from the Liberty tables, d0_y_fall with the bus load pin by pin and the second stage at the driver's own slew, and oe0_z1 through en0 at the fall capacitance of TE_B. It holds the bound just inside and past it, the completed deck's additions for both bus edges, an enable deck straight from a port and one through en0, enable sources that are not played, a missing or wrong netlist, a design without exactly one output, and garbled path lists. The fault `paths_without_other_drivers` of `signoff/sky130hd.toml` leaves the switched-off drivers out of every deck, and `python3 -m imzed.paths --kit sky130hd` on a copy with the patch then fails 8 of the 12 sky130hd bus paths, by -16.94% to -50.09%.
+On the committed libraries (`python3 -m imzed sdf write` and `python3 -m imzed.paths --kit KIT --libs lib`), every path passes both judgements:
+
+| kit | corner | paths | first run against the stage sum | faster run above the early sum | slower run against the late sum |
+|---|---|---|---|---|---|
+| sky130hd | tt | 14 | +0.10% to +6.50%, 0.65 of the bound (oe1_z0) | +6.45% to +77.26% | -32.74% to +6.50%, 0.65 of the bound (oe1_z0) |
+| ihp-sg13g2 | fast | 16 | -0.06% to +3.37% | +0.22% to +23.30% | -0.62% to +3.34% |
+| ihp-sg13g2 | typ | 16 | -0.77% to +3.33% | +0.08% to +26.00% | -0.31% to +3.33% |
+| ihp-sg13g2 | slow | 16 | -0.04% to +3.39% | 0.00% to +27.56% | 0.00% to +3.39% |
+
+No run lies below its early sum. The early sums are low because the min analysis takes the least slew of every driver on the bus into the gate and the least capacitances (section SDF writer). On sky130hd tt d1_y_fall, through einvp_1, ngspice gives 0.8383 ns with the switched-off drivers' data at the rail the bus leaves (driver0/A=0, driver2/A=1) and 0.6131 ns at the rail it goes to, against an early sum of 0.4680 ns and a late sum of 0.8102 ns. When the min analysis summed the largest capacitances, that early sum was 0.7106 ns, so the faster run lay 13.72% below it (oe1_z1 13.02%), and the judgement failed.
+
+`tests/test_paths.py` works the stage sums of two SG13G2 paths out by hand from the Liberty tables, d0_y_fall with the bus load pin by pin and the second stage at the driver's own slew, and oe0_z1 through en0 at the fall capacitance of TE_B, and the early and late sums of a sky130hd path from a small SDF. It holds both bounds just inside and past them on both sides, a run inside the window, the two runs in both orders, the COND choice from the tied levels and the fall to CONDELSE, the slot per bus edge and for an enable path, a missing SDF, IOPATH or part, the completed deck's additions for both bus edges and both data levels on an inverting and a non-inverting driver, an enable deck straight from a port and one through en0, enable sources that are not played, a missing or wrong netlist, a design without exactly one output, and garbled path lists. Two faults of `signoff/sky130hd.toml` write the per-corner SDF from the libraries that CI builds and play one path at tt: `paths_without_other_drivers` leaves the switched-off drivers out of the deck, and d0_y_fall then misses its stage sum by -38.42%; `sdf_early_load_from_largest` makes the writer's min analysis take the largest capacitance, and d1_y_fall then lies 13.72% below its early sum.
 
 ## SDF reader
 
@@ -594,9 +608,9 @@ By the medians, hdll's ebufn_2 is 9% to 17% slower than hd's on every delay and 
 
 ## CI
 
-`.ci/run` installs what it uses, runs `make test`, and then characterises the fixed sample named in `.ci/sample.toml` from an empty cache: every cell at every corner whose libraries are committed, the reference cells inv_1 and buf_1 at the left-out sky130hd ff and ss corners, and sky130hdll ebufn_2 at its left-out typical corner tt_025C_1v80. sky130hd ebufn_2 at the twin's conditions and sky130hdll ebufn_2 at ff_100C_1v95 are left out and not characterised in CI. Their unseen-point reports are committed from the full run, and `tests/test_twin.py` runs both ebufn_2 twins at tt. The other cells of ff and ss are not characterised in CI, because einvn_8 alone takes about 500 s of one core at ff and longer at ss; their findings stand in the committed `reports/findings.sky130hd.md` from the full run. The whole characterisation of both kits does not fit the CI budget of 60 minutes on two cores (see Performance). The sample runs the unseen-point check again on ebufn_2 and einvp_1 at sky130hd tt and on sg13g2_ebufn_2 at typ. sg13g2_ebufn_2 at fast and slow is not run again, because its refined enable tables (16 x 18 and 10 x 12 entries) make each corner's check cost about 11 minutes of CI on two cores (the typ step took 895 s, against 215 s for fast without the check). With all three, CI on two cores would take about 3790 s, over its budget of 60 minutes. sky130hdll ebufn_2 is not run again either, because its six unseen-point decks take about 60 s each at tt_025C_1v80 and about 360 s each at ss_n40C_1v44, and neither is sky130hd einvn_8 at tt, whose six decks took 110 s to 252 s each on two cores (section Performance), because with the hdll characterisation and the twin test CI took 3529 s on two cores with it (commit 0ad394d), over its budget of 60 minutes. A cell of the sample that is not run again takes its verdicts from the committed report `reports/unseen/KIT.CORNER.txt`, and CI fails unless the library just written is the very file that report judged (equal SHA-256).
+`.ci/run` installs what it uses, runs `make test`, and then characterises the fixed sample named in `.ci/sample.toml` from an empty cache: every cell at every corner whose libraries are committed, the reference cells inv_1 and buf_1 at the left-out sky130hd ff and ss corners, and sky130hdll ebufn_2 at its left-out typical corner tt_025C_1v80. sky130hd ebufn_2 at the twin's conditions and sky130hdll ebufn_2 at ff_100C_1v95 are left out and not characterised in CI. Their unseen-point reports are committed from the full run, and `tests/test_twin.py` runs both ebufn_2 twins at tt. The other cells of ff and ss are not characterised in CI, because einvn_8 alone takes about 500 s of one core at ff and longer at ss; their findings stand in the committed `reports/findings.sky130hd.md` from the full run. The whole characterisation of both kits does not fit the CI budget of 60 minutes on two cores (see Performance). The sample runs the unseen-point check again on ebufn_2 and einvp_1 at sky130hd tt, and on inv_1 and buf_1 at ff and ss, which have no three-state table to check and so take no committed report. sg13g2_ebufn_2 is not run again at any corner, because its refined enable tables (16 x 18 and 10 x 12 entries) make each corner's check cost about 11 minutes of CI on two cores (the typ step took 1108 s with the check on commit ff04b33, against about 215 s for fast without it). With the typ check, CI on two cores took 3455 s on that commit, 145 s under its budget of 60 minutes, before the second playback of every bus path and its fault were added. sky130hdll ebufn_2 is not run again either, because its six unseen-point decks take about 60 s each at tt_025C_1v80 and about 360 s each at ss_n40C_1v44, and neither is sky130hd einvn_8 at tt, whose six decks took 110 s to 252 s each on two cores (section Performance), because with the hdll characterisation and the twin test CI took 3529 s on two cores with it (commit 0ad394d), over its budget of 60 minutes. A cell of the sample that is not run again takes its verdicts from the committed report `reports/unseen/KIT.CORNER.txt`, and CI fails unless the library just written is the very file that report judged (equal SHA-256).
 
-CI then checks the pin capacitance of every committed library, and requires every committed library to have a passing line for each of its three-state tables in a committed unseen-point report that judged exactly that file (`imzed check --only evidence`). It runs `signoff run` on the three configurations, which judge the committed libraries and hold the rebuilt sample equal to them, reads the failing Z items with `imzed.signoff_z`, and prints the pending list. Every committed library is in the sample and is rebuilt byte for byte. Last, CI maps `synth/bus_mux.v` with `abc -liberty` onto the libraries of each written sky130hd and SG13G2 corner it built (the hdll release holds ebufn_2 alone, which ABC cannot map onto, and stands in `signoff/pending`), runs `imzed audit` per kit on the written corners with every cell and on the left-out corners with the reference cells, whose rows are "not in library" and are weighed against the typical corner, with the short findings written to `build/reports/written/` and `build/reports/left-out/`, writes the project's SDF of both kits' bus designs on the libraries it built, checks every slot against `report_dcalc` and has OpenSTA read the SG13G2 file back, plays back the timed paths of both kits' bus designs on the libraries it built, and has OpenSTA write and the own reader read OpenSTA's SDF of the sky130hd bus design on the sky130hd tt libraries it built.
+CI then checks the pin capacitance of every committed library, and requires every committed library to have a passing line for each of its three-state tables in a committed unseen-point report that judged exactly that file (`imzed check --only evidence`). It runs `signoff run` on the three configurations, which judge the committed libraries and hold the rebuilt sample equal to them, reads the failing Z items with `imzed.signoff_z`, and prints the pending list. Every committed library is in the sample and is rebuilt byte for byte. Last, CI maps `synth/bus_mux.v` with `abc -liberty` onto the libraries of each written sky130hd and SG13G2 corner it built (the hdll release holds ebufn_2 alone, which ABC cannot map onto, and stands in `signoff/pending`), runs `imzed audit` per kit on the written corners with every cell and on the left-out corners with the reference cells, whose rows are "not in library" and are weighed against the typical corner, with the short findings written to `build/reports/written/` and `build/reports/left-out/`, writes the project's SDF of both kits' bus designs on the libraries it built, checks every slot against `report_dcalc` and has OpenSTA read the SG13G2 file back, plays back the timed paths of both kits' bus designs on the libraries it built and judges them against the per-corner SDF, and has OpenSTA write and the own reader read OpenSTA's SDF of the sky130hd bus design on the sky130hd tt libraries it built.
 
 ## Performance
 
